@@ -1,0 +1,121 @@
+# OGBUS cell table, read by the generator, the characteriser, the Verilog writer, the block and the Qcrit benches.
+#
+# Each entry holds:
+#   kind         row (3.78 um CoreSite row cell) or block (macro with its own LEF)
+#   built        1 once the cell has a schematic, recipe and layout; only built cells enter signoff
+#   ports        signal ports in netlist order, each {name direction}; VDD and VSS follow them
+#   function     Liberty function of the output, "" for none
+#   three_state  Liberty three_state condition of the output, "" for none
+#   counterpart  the kit cell it is compared with
+#   compare      "same" when the counterpart has the same function, else "nearest"
+
+namespace eval ogbus {
+    variable supplies {VDD VSS}
+
+    variable cells [dict create \
+        og_mux2_1 {
+            kind row built 0
+            ports {{D0 input} {D1 input} {S input} {X output}}
+            function {(S&D1)|(!S&D0)} three_state {}
+            counterpart sg13g2_mux2_1 compare same
+        } \
+        og_mux2_2 {
+            kind row built 1
+            ports {{D0 input} {D1 input} {S input} {X output}}
+            function {(S&D1)|(!S&D0)} three_state {}
+            counterpart sg13g2_mux2_2 compare same
+        } \
+        og_mux2i_1 {
+            kind row built 0
+            ports {{D0 input} {D1 input} {S input} {Y output}}
+            function {!((S&D1)|(!S&D0))} three_state {}
+            counterpart sg13g2_mux2_1 compare nearest
+        } \
+        og_mux4_1 {
+            kind row built 0
+            ports {{D0 input} {D1 input} {D2 input} {D3 input} {S0 input} {S1 input} {X output}}
+            function {(!S1&!S0&D0)|(!S1&S0&D1)|(S1&!S0&D2)|(S1&S0&D3)} three_state {}
+            counterpart sg13g2_mux4_1 compare same
+        } \
+        og_einvn_2 {
+            kind row built 1
+            ports {{A input} {TE_B input} {Z output}}
+            function {!A} three_state {TE_B}
+            counterpart sg13g2_einvn_2 compare same
+        } \
+        og_einvn_4 {
+            kind row built 0
+            ports {{A input} {TE_B input} {Z output}}
+            function {!A} three_state {TE_B}
+            counterpart sg13g2_einvn_4 compare same
+        } \
+        og_ebufn_4 {
+            kind row built 0
+            ports {{A input} {TE_B input} {Z output}}
+            function {A} three_state {TE_B}
+            counterpart sg13g2_ebufn_4 compare same
+        } \
+        og_ebufn_8 {
+            kind row built 0
+            ports {{A input} {TE_B input} {Z output}}
+            function {A} three_state {TE_B}
+            counterpart sg13g2_ebufn_8 compare same
+        } \
+        og_dmux2_1 {
+            kind row built 0
+            ports {{CLK input} {D0 input} {D1 input} {S input} {X output}}
+            function {CLK&((S&D1)|(!S&D0))} three_state {}
+            counterpart sg13g2_mux2_1 compare nearest
+        } \
+        og_busholder_1 {
+            kind row built 0
+            ports {{Y inout}}
+            function {} three_state {}
+            counterpart sg13g2_sighold compare same
+        } \
+        og_bsdrv_n {
+            kind block built 0
+            ports {{CLK input} {A input} {Y output}}
+            function {!(CLK&A)} three_state {}
+            counterpart sg13g2_buf_16 compare nearest
+        } \
+        og_bsdrv_p {
+            kind block built 0
+            ports {{CLK input} {A input} {Y output}}
+            function {CLK&A} three_state {}
+            counterpart sg13g2_buf_16 compare nearest
+        } \
+    ]
+
+    proc names {{kind ""}} {
+        variable cells
+        set result {}
+        dict for {name entry} $cells {
+            if {$kind eq "" || [dict get $entry kind] eq $kind} {lappend result $name}
+        }
+        return $result
+    }
+
+    proc built {} {
+        variable cells
+        set result {}
+        dict for {name entry} $cells {
+            if {[dict get $entry built]} {lappend result $name}
+        }
+        return $result
+    }
+
+    proc field {cell key} {
+        variable cells
+        if {![dict exists $cells $cell]} {error "cell $cell is not in cells/library.tcl"}
+        return [dict get $cells $cell $key]
+    }
+
+    # Netlist port order: the signal ports, then the supplies.
+    proc port_order {cell} {
+        variable supplies
+        set order {}
+        foreach port [field $cell ports] {lappend order [lindex $port 0]}
+        return [concat $order $supplies]
+    }
+}

@@ -1,0 +1,49 @@
+#!/bin/bash
+set -euo pipefail
+
+fail() {
+    echo "netlist.sh: $*" >&2
+    exit 1
+}
+
+[ $# -eq 1 ] || { echo "usage: gen/netlist.sh CELL" >&2; exit 2; }
+cell=$1
+
+cd "$(dirname "$0")/.."
+root=$PWD
+schematic=cells/$cell/$cell.sch
+netlist=build/xschem/$cell.spice
+
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+[ -f "$schematic" ] || fail "$schematic not found"
+
+# RUN XSCHEM
+mkdir -p build/xschem/home build/xschem/tmp
+rm -f "$netlist"
+
+# HOME points under build/, because xschem writes .xschem/recent_files and a copy of its xschemrc there on every run.
+# TMPDIR and XSCHEM_TMP_DIR point under build/ too, because Tcl and xschem otherwise put scratch files in /tmp.
+# Undo is kept in memory, because xschem names disk undo folders from the clock second and runs started together (make -j) collide and crash.
+if ! HOME=$root/build/xschem/home TMPDIR=$root/build/xschem/tmp PDK=ihp-sg13g2 \
+    xschem -n -s -q -x --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
+        --preinit 'set top_is_subckt 1' \
+        --tcl "set undo_type memory; set XSCHEM_TMP_DIR {$root/build/xschem/tmp}" \
+        -o build/xschem "$schematic"; then
+    fail "xschem failed on $schematic"
+fi
+
+# CHECK NETLIST
+[ -s "$netlist" ] || fail "xschem wrote no $netlist"
+
+# A bad netlist is removed so that no later step picks it up.
+if grep -q 'IS MISSING' "$netlist"; then
+    grep 'IS MISSING' "$netlist" >&2
+    rm -f "$netlist"
+    fail "$schematic uses a symbol that was not found"
+fi
+
+count=$(grep -c "^\.subckt $cell\( \|$\)" "$netlist" || true)
+if [ "$count" -ne 1 ]; then
+    rm -f "$netlist"
+    fail "$netlist holds $count .subckt $cell lines, expected 1"
+fi

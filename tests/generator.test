@@ -1,0 +1,209 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tech template.tcl]
+source [file join $root gen netlist.tcl]
+source [file join $root gen layout.tcl]
+
+# The kit's own sg13g2_einvn_2, read where the kit lies
+proc kit_subckt {name} {
+    set channel [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp "(\\.subckt $name .*?\\.ends)" $text -> block]} {error "no $name in the kit"}
+    return $block
+}
+
+proc band {name} {
+    lassign [set ::template::$name] low high
+    return [expr {$high - $low}]
+}
+
+proc widths {text cell} {
+    set result {}
+    dict for {name device} [dict get [netlist::parse $text $cell] devices] {
+        set side [netlist::polarity [dict get $device model]]
+        set height [band [expr {$side eq "n" ? "nmos_band" : "pmos_band"}]]
+        lappend result $name [netlist::finger_width $name $device $height]
+    }
+    return [lsort -stride 2 $result]
+}
+
+# NETLIST AND FINGERS
+
+test finger-kit-einvn {the kit's w=1.48u ng=2 is drawn as two 0.74 um fingers} -body {
+    dict get [widths [kit_subckt sg13g2_einvn_2] sg13g2_einvn_2] N1
+} -result 0.74
+
+test finger-kit-einvn-pmos {w=2.24u ng=2 gives 1.12 um PMOS fingers} -body {
+    dict get [widths [kit_subckt sg13g2_einvn_2] sg13g2_einvn_2] P2
+} -result 1.12
+
+test finger-at-band {a finger exactly as wide as the NMOS band fits} -body {
+    widths ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n.ends" c
+} -result {M1 0.74}
+
+test finger-past-band {a finger 5 nm wider than the NMOS band is refused} -body {
+    widths ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1.49u l=0.13u ng=2 m=1\n.ends" c
+} -returnCodes error -match glob -result {M1: a finger of 0.745 um does not fit the 0.74 um NMOS band}
+
+test finger-past-pmos-band {a PMOS finger past its 1.12 um band is refused} -body {
+    widths ".subckt c A VDD\nXM1 A A VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 m=1\n.ends" c
+} -returnCodes error -match glob -result {*does not fit the 1.12 um PMOS band}
+
+test netlist-garbled-value {a garbled width fails} -body {
+    netlist::parse ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=0.7q4u l=0.13u ng=1 m=1\n.ends" c
+} -returnCodes error -match glob -result {*cannot read the value*}
+
+test netlist-no-subckt {a netlist without the cell fails} -body {
+    netlist::parse "* empty\n" c
+} -returnCodes error -match glob -result {*0 subcircuits named c*}
+
+test netlist-twice {two subcircuits of one name fail} -body {
+    set text ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
+    netlist::parse "$text[string map {XM1 XM2} $text]" c
+} -returnCodes error -match glob -result {*2 subcircuits named c*}
+
+test netlist-foreign-model {a device the generator cannot draw fails} -body {
+    netlist::parse ".subckt c A VSS\nXR1 A VSS VSS VSS rppd w=0.5u l=1u\n.ends" c
+} -returnCodes error -match glob -result {*does not draw*}
+
+test netlist-continuation {continuation lines are joined} -body {
+    dict get [netlist::parse ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos\n+ w=0.5u l=0.13u ng=1\n.ends" c] devices M1 w
+} -result 0.5
+
+# PLACEMENT AND RECIPES
+
+proc recipe_file {text} {
+    set file [makeFile $text recipe.tcl]
+    return $file
+}
+
+set inverter ".subckt inv A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends"
+
+test recipe-inverter {a plain inverter places and labels its pins} -body {
+    set plan [layout::build inv [netlist::parse $inverter inv] [recipe_file {
+        sites 3
+        nrow {MN}
+        prow {MP}
+        bar A cm {1 2}
+        pad A 2 cm
+        pin A {MN gate}
+        pin Y {MN drain}
+    }]]
+    lsort [lmap label [dict get $plan labels] {lindex $label 0}]
+} -result {A Y}
+
+test recipe-wrong-row {a PMOS in the NMOS row is refused} -body {
+    layout::build inv [netlist::parse $inverter inv] [recipe_file {
+        sites 3
+        nrow {MP}
+        prow {MN}
+    }]
+} -returnCodes error -match glob -result {*MP is placed in the wrong row}
+
+test recipe-finger-count {a device placed fewer times than its ng is refused} -body {
+    set text [string map {"w=0.74u l=0.13u ng=1" "w=1.48u l=0.13u ng=2"} $inverter]
+    layout::build inv [netlist::parse $text inv] [recipe_file {
+        sites 4
+        nrow {MN}
+        prow {MP}
+    }]
+} -returnCodes error -match glob -result {*MN has ng=2 but the nrow places 1 fingers}
+
+test recipe-too-narrow {a cell with fewer sites than its diffusion needs is refused} -body {
+    layout::build inv [netlist::parse $inverter inv] [recipe_file {
+        sites 1
+        nrow {MN}
+        prow {MP}
+    }]
+} -returnCodes error -match glob -result {*more than 1 sites hold}
+
+test recipe-pin-without-pad {a gate pin with no contact is refused} -body {
+    layout::build inv [netlist::parse $inverter inv] [recipe_file {
+        sites 3
+        nrow {MN}
+        prow {MP}
+        pin A {MN gate}
+    }]
+} -returnCodes error -match glob -result {*pin A: MN has no gate terminal*}
+
+test recipe-pin-on-grid {every pin covers a column of the 0.48 um pin grid} -body {
+    set plan [layout::build inv [netlist::parse $inverter inv] [recipe_file {
+        sites 3
+        nrow {MN}
+        prow {MP}
+        bar A cm {1 2}
+        pad A 2 cm
+        pin A {MN gate}
+        pin Y {MN drain}
+    }]]
+    set missing {}
+    foreach label [dict get $plan labels] {
+        lassign $label name x1 y1 x2 y2
+        set column [expr {int(ceil(($x1 + 80) / 480.0)) * 480}]
+        if {$column + 80 > $x2} {lappend missing $name}
+    }
+    set missing
+} -result {}
+
+test recipe-crossing-runs {a contact with no room between two crossing runs is refused} -body {
+    set text ".subckt two A B Y VDD VSS
+XMN1 Y A n VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMN2 n B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends"
+    layout::build two [netlist::parse $text two] [recipe_file {
+        sites 5
+        nrow {MN1 MN2}
+        prow {MP1 MP2~}
+        wire A m1 nb 0 4
+        wire B m1 nt 0 4
+    }]
+} -returnCodes error -match glob -result {*has no room clear of*}
+
+# CHECKS ON THE DRAWN SHAPES
+
+proc shapes_context {shapes} {
+    return [dict create shapes $shapes nodes {} origin 0]
+}
+
+test reach-clear {a pin column with the cell's Metal2 0.21 um from the landing is reachable} -body {
+    # landing spans x 380..580 and y 1555..1845 for a via at 1700
+    layout::reachable [shapes_context {{m2 790 1000 2000 2000 n}}] 480 1570 1830
+} -result 1
+
+test reach-past-limit {the same Metal2 5 nm closer blocks the pin} -body {
+    layout::reachable [shapes_context {{m2 785 1000 2000 2000 n}}] 480 1570 1830
+} -result 0
+
+test reach-covered {a pin under the cell's own Metal2 is not reachable} -body {
+    layout::reachable [shapes_context {{m2 0 1500 2000 1900 n}}] 480 1570 1830
+} -result 0
+
+test spacing-at-limit {two nets 0.18 um apart on Metal1 pass} -body {
+    layout::check_spacing [shapes_context {{m1 0 0 160 1000 a} {m1 340 0 500 1000 b}}]
+} -result {}
+
+test spacing-past-limit {two nets 0.175 um apart on Metal1 are refused} -body {
+    layout::check_spacing [shapes_context {{m1 0 0 160 1000 a} {m1 335 0 500 1000 b}}]
+} -returnCodes error -match glob -result {*m1 of a and b are 0.175 um apart*}
+
+test spacing-either-order {the order of the two shapes does not matter} -body {
+    layout::check_spacing [shapes_context {{m1 335 0 500 1000 b} {m1 0 0 160 1000 a}}]
+} -returnCodes error -match glob -result {*0.175 um apart*}
+
+test spacing-same-net {touching shapes of one net pass} -body {
+    layout::check_spacing [shapes_context {{m1 0 0 160 1000 a} {m1 160 0 500 1000 a}}]
+} -result {}
+
+test spacing-metal2 {Metal2 keeps 0.21 um} -body {
+    layout::check_spacing [shapes_context {{m2 0 0 200 1000 a} {m2 405 0 600 1000 b}}]
+} -returnCodes error -match glob -result {*m2 of a and b are 0.205 um apart*}
+
+cleanupTests

@@ -1,0 +1,63 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root cells library.tcl]
+
+# build/ is made before the first test, or tcltest reports it as a file left behind.
+file mkdir [file join $root build]
+
+namespace eval netlist_test {}
+
+proc netlist_test::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs tree/gen/netlist.sh under a fresh HOME. Returns the exit status, the
+# output and whatever was left in that HOME.
+proc netlist_test::run {tree cell} {
+    set home [exec mktemp -d]
+    set status [catch {exec env HOME=$home $tree/gen/netlist.sh $cell 2>@1} output]
+    set leftover [exec ls -A $home]
+    file delete -force $home
+    return [list $status $output $leftover]
+}
+
+# BUILT CELLS
+foreach cell [ogbus::built] {
+    test netlist-$cell "$cell netlists with the library port order" -body {
+        lassign [netlist_test::run $root $cell] status output leftover
+        set lines [split [netlist_test::read_text $root/build/xschem/$cell.spice] \n]
+        set subckt [lsearch -all -inline -regexp $lines "^\\.subckt ${cell}( |\$)"]
+        list $status $leftover [llength $subckt] [lrange [lindex $subckt 0] 2 end] \
+            [llength [lsearch -all $lines {*IS MISSING*}]] \
+            [llength [lsearch -all -regexp $lines {^\.ends\s*$}]]
+    } -result [list 0 {} 1 [ogbus::port_order $cell] 0 1]
+}
+
+# UNKNOWN SYMBOL
+test netlist-unknown-symbol "a schematic with an unknown symbol fails" -setup {
+    set tree [exec mktemp -d]
+    file mkdir $tree/gen $tree/cells/og_einvn_2
+    file copy $root/gen/netlist.sh $tree/gen
+    file copy $root/cells/og_einvn_2/og_einvn_2.sym $tree/cells/og_einvn_2
+    set schematic [netlist_test::read_text $root/cells/og_einvn_2/og_einvn_2.sch]
+    regsub {sg13g2_pr/sg13_lv_nmos\.sym} $schematic nokit/nosuch.sym schematic
+    set channel [open $tree/cells/og_einvn_2/og_einvn_2.sch w]
+    puts -nonewline $channel $schematic
+    close $channel
+} -body {
+    lassign [netlist_test::run $tree og_einvn_2] status output
+    list $status [regexp {nosuch +IS MISSING} $output] \
+        [file exists $tree/build/xschem/og_einvn_2.spice]
+} -cleanup {
+    file delete -force $tree
+} -result {1 1 0}
+
+# Only a direct run exits, because tests/all.tcl sources every file into one interpreter.
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {[file normalize $::argv0] eq [file normalize [info script]]} {exit $failed}
