@@ -8,7 +8,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
-.PHONY: all netlists layouts extracted views test clean
+.PHONY: all netlists layouts extracted views reports test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -42,6 +42,11 @@ $(EXTRACTED) &: $(LAYOUTS) $(NETLISTS) signoff/ogbus.toml
 views: $(LEFS) build/tech/template.tcl
 	cp $(LEFS) lef/
 	cp build/tech/template.tcl tech/template.tcl
+
+# After a whole signoff run
+reports:
+	tclsh tools/area_report.tcl build/signoff/ogbus/report.json \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef reports/area.md
 
 test:
 	tests/run.sh

@@ -1,16 +1,8 @@
-# OGBUS cell table, read by the generator, the characteriser, the Verilog writer, the block and the Qcrit benches.
-#
-# Each entry holds:
-#   kind         row (3.78 um CoreSite row cell) or block (macro with its own LEF)
-#   built        1 once the cell has a schematic, recipe and layout; only built cells enter signoff
-#   ports        signal ports in netlist order, each {name direction}; VDD and VSS follow them
-#   function     Liberty function of the output, "" for none
-#   three_state  Liberty three_state condition of the output, "" for none
-#   counterpart  the kit cell it is compared with
-#   compare      "same" when the counterpart has the same function, else "nearest"
-
 namespace eval ogbus {
     variable supplies {VDD VSS}
+
+    # Ports are listed in netlist order, each with its direction. Only cells with
+    # built 1 have a schematic, recipe and layout, and only they enter signoff.
 
     variable cells [dict create \
         og_mux2_1 {

@@ -1,5 +1,9 @@
 namespace eval netlist {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+
+    # The 3.3 V rating of the thick-oxide devices holds only from these lengths up
+    # (process specification, sections 2.4 and 2.5).
+    variable least_length {sg13_hv_nmos 0.6 sg13_hv_pmos 0.5}
 }
 
 # SPICE value with an engineering suffix, in microns
@@ -16,6 +20,7 @@ proc netlist::microns {text} {
 # Subcircuit CELL of a netlist text: ports and MOS devices
 proc netlist::parse {text cell} {
     variable mos_models
+    variable least_length
 
     # Continuation lines join the line before them.
     set lines {}
@@ -79,6 +84,9 @@ proc netlist::parse {text cell} {
         }
         foreach key {w l} {
             if {![dict exists $device $key]} {error "$cell: device $name has no $key"}
+        }
+        if {[dict exists $least_length $model] && [dict get $device l] < [dict get $least_length $model] - 1e-9} {
+            error "$cell: $name is $model with l=[dict get $device l] um, under the [dict get $least_length $model] um its 3.3 V rating needs"
         }
         if {[dict exists $devices $name]} {error "$cell: device $name appears twice"}
         dict set devices $name $device

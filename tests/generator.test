@@ -73,6 +73,29 @@ test netlist-continuation {continuation lines are joined} -body {
     dict get [netlist::parse ".subckt c A VSS\nXM1 A A VSS VSS sg13_lv_nmos\n+ w=0.5u l=0.13u ng=1\n.ends" c] devices M1 w
 } -result 0.5
 
+test netlist-hv-nmos-short {an HV NMOS 10 nm under 0.6 um is refused} -body {
+    netlist::parse ".subckt c A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=0.59u\n.ends" c
+} -returnCodes error -match glob -result {*under the 0.6 um its 3.3 V rating needs}
+
+test netlist-hv-nmos-at-limit {an HV NMOS of exactly 0.6 um is accepted} -body {
+    dict get [netlist::parse ".subckt c A VSS\nXM1 A A VSS VSS sg13_hv_nmos w=1u l=0.6u\n.ends" c] devices M1 l
+} -result 0.6
+
+test netlist-hv-pmos-short {an HV PMOS under 0.5 um is refused} -body {
+    netlist::parse ".subckt c A VDD\nXM1 A A VDD VDD sg13_hv_pmos w=1u l=0.45u\n.ends" c
+} -returnCodes error -match glob -result {*under the 0.5 um*}
+
+test layout-kit-einvn {the generator places the kit's einvn_2 lines as 0.74 um and 1.12 um fingers} -body {
+    set plan [layout::build sg13g2_einvn_2 [netlist::parse [kit_subckt sg13g2_einvn_2] sg13g2_einvn_2] \
+        [file join $root tests cases kit_einvn_2.recipe]]
+    set widths {}
+    foreach finger [dict get $plan fingers] {
+        dict set widths [dict get $finger name] [dict get $finger width]
+    }
+    list [dict get $widths N1] [dict get $widths N2] [dict get $widths P1] [dict get $widths P2] \
+        [llength [lsearch -all -index 0 [lmap finger [dict get $plan fingers] {dict get $finger name}] N1]]
+} -result {740 740 1120 1120 2}
+
 # PLACEMENT AND RECIPES
 
 proc recipe_file {text} {

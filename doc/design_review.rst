@@ -1,0 +1,142 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and its findings are tracked here with the test or run that covers each. A status of *passing* means the named test or signoff item passes on the current commit; *open* means the part is not built yet and the finding stands on ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - O1
+     - A bus bit with several three-state drivers and a holder stops ORFS synthesis at ``check -assert`` (multiple conflicting drivers).
+     - high
+     - The block's top is a structural netlist given as ``SYNTH_NETLIST_FILES``, and our cells are kept with ``set_dont_touch``.
+     - The routed block, and a check on the routed database that each bus bit keeps all its drivers, with a case missing one.
+     - open (``ogbus:routed``, ``study:bus_drivers_kept``)
+   * - O2
+     - Reading ``w`` as the finger width, or as the total but drawn per finger, breaks LVS or DRC of every multi-finger device.
+     - high
+     - ``w`` is the total width. The generator draws ``w/ng`` per finger and refuses a finger wider than its band.
+     - ``tests/generator.test``: finger-kit-einvn and finger-kit-einvn-pmos (the kit's ``w=1.48u ng=2`` and ``w=2.24u ng=2`` give 0.74 um and 1.12 um fingers), finger-at-band, finger-past-band, finger-past-pmos-band. ``signoff run``: lvs of og_einvn_2 and og_mux2_2.
+     - passing
+   * - O3
+     - A boosted-node switch gated from 0 to VDD crowbars the N-type driver or lets the P-type output 1 for A = 0.
+     - high
+     - Complementary HV pairs or boosted gates on the boosted node, an A-dependent boost in the P-type, the topology settled as a schematic first, and a measured reverse VBE row.
+     - Driver spec rows for both values of A at all corners, the logic check, the study's peak current per emitter.
+     - open (``cell:og_bsdrv_n``, ``cell:og_bsdrv_p``)
+   * - O4
+     - Under an empty HOME the netlister misses the kit's symbols, and with the kit's xschemrc writes the ``.subckt`` line as a comment.
+     - medium
+     - The command uses ``--rcfile`` and ``top_is_subckt`` and writes to ``build/xschem``. ``gen/netlist.sh`` runs it with HOME, TMPDIR and xschem's scratch folder under ``build/`` and keeps undo in memory, so parallel runs do not collide.
+     - ``tests/netlist.test``: netlist-og_einvn_2 and netlist-og_mux2_2 under a fresh empty HOME (one ``.subckt`` with the ports of ``cells/library.tcl``, no IS MISSING line, HOME left empty), netlist-unknown-symbol.
+     - passing
+   * - O5
+     - A dynamic input launched on the evaluate edge falls after the precharge node discharged, and Liberty with only combinational arcs calls it legal.
+     - medium
+     - Inputs of dynamic cells come from negative-edge flip-flops or latches open while CLK is low, and Liberty gives ``non_seq_setup_rising`` to CLK.
+     - The launch-edge bench (flip-flop to og_dmux2_1 to flip-flop), and the block's timing report.
+     - open (``study:launch_edge``)
+   * - L1
+     - With the holder's keeper cut, a plain wait-and-read test still passes, and the inner node's Qcrit rises.
+     - high
+     - A disturb-and-restore hold test, the holder's Qcrit as the least over bus node and inner node, and a floor row that carries the fault.
+     - Fault entries on busholder_hold and qcrit_busholder_floor, and both rows on the intact cell.
+     - open (``fault:feedback_cut``)
+   * - L2
+     - Qcrit rows with no reference node, and a search that never fails read as 200 fC.
+     - high
+     - A named reference node for every listed node, the bound kept as a bound, the strike time swept, a missing reference failing.
+     - Unit tests of the Qcrit reader, and a bench on og_bsdrv_n under the ceiling.
+     - open (``study:qcrit``)
+   * - L3
+     - A swing measure that never triggers voids the fault run.
+     - high
+     - Swing read with ``find ... at=``, delays in their own bench under ``may_fail``, "no crossing" in the study.
+     - The bootstrap contact fault failing bsdrv_n_swing, and a test that a waveform with no crossing gives a failure.
+     - open (``fault:bootstrap_contact``)
+   * - L4
+     - A stopped clock droops the driver output and deepens the reverse VBE at the restart.
+     - medium
+     - A stopped-phase swing row and reverse-VBE rows measured through a restart.
+     - The stop bench at the slow corner and 0.2 pF.
+     - open (``ogbus:spec:bsdrv_n_stop_swing``)
+   * - L5
+     - The off pull-down's VCE comes within 39 mV of BVCEO at the fast corner, which signoff does not judge.
+     - medium
+     - Every stress row at every corner with VDD at 1.32 V, over the load range.
+     - The stress rows, with a case just past each bound failing in the bench's tests.
+     - open (``ogbus:spec:bsdrv_n_vce``)
+   * - B1
+     - The CI budget did not add up on two cores.
+     - high
+     - A budget in CPU-minutes, one session per arc deck, screened Qcrit searches, the full driver sweep outside CI.
+     - ``.ci/run`` prints each step's wall time, and a timed run under ``taskset -c 0,1``.
+     - open (``study:ci_two_cores``)
+   * - B2
+     - On the kit's load grid an HBT sized at 1 pF carries about 1.8 times its rated current.
+     - high
+     - The drivers' Liberty stops at the largest load where the swing rows hold, with ``max_capacitance``, and a spec row bounds the current per emitter.
+     - The current-per-emitter rows at 1 pF and 1.32 V.
+     - open (``ogbus:spec:bsdrv_n_ic_per_emitter``)
+   * - B3
+     - HV devices shorter than 0.6 um (NMOS) or 0.5 um (PMOS) lose their 3.3 V rating.
+     - medium
+     - The generator refuses them.
+     - ``tests/generator.test``: netlist-hv-nmos-short, netlist-hv-nmos-at-limit, netlist-hv-pmos-short.
+     - passing
+   * - B4
+     - Charge over swing and AC admittance differ by 12 to 17 % on the off three-state output, and the state of A moves it by 27 %.
+     - medium
+     - Both methods in the A state of the larger value, and a ratio within 1.3 accepted.
+     - The AC cross-check on og_einvn_2, and a planted patch doubling the value.
+     - open (``views:liberty``)
+
+Second review
+-------------
+
+Five cases were raised by reading the plan and the specification. Each concerns a part that is not built yet, so the rule is written into the part's description in ``doc/cells.md`` and the case stands on the pending list until the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Pending key
+   * - 1
+     - og_dmux2_1 has only a setup constraint to the rising CLK, so a data or select input that changes while CLK is high (a negative-edge launch through clock skew, or an ordinary rising-edge launch) corrupts X and timing still passes.
+     - high
+     - Every data and select input of a dynamic cell also gets a hold constraint to the falling CLK edge, taken over the same high phase.
+     - ``review:dynamic_hold``
+   * - 2
+     - Nothing checks that a lone driver can flip a bus against the holder, so a strong holder can leave the bus near mid-rail while every row passes.
+     - high
+     - A row of our own: og_einvn_2 and sg13g2_einvn_2, each alone, flip a held bus both ways at the largest bus load and every corner, within a delay that block timing includes.
+     - ``review:holder_overwrite``
+   * - 3
+     - Swing as (VOH - VOL)/VDD cannot see a wrong level where Y should hold, and hides a poor low level behind overshoot.
+     - high
+     - The swing figure is the least, over every phase and both values of A, of V(Y)/VDD where Y should be high and 1 - V(Y)/VDD where it should be low.
+     - ``review:swing_definition``
+   * - 4
+     - A driver loaded below 0.2 pF sees more overshoot than the stress rows were run at, and no timing tool warns.
+     - medium
+     - The drivers' load grid starts at 0.2 pF and their Liberty gives ``min_capacitance`` 0.2 pF on Y.
+     - ``review:driver_min_load``
+   * - 5
+     - A rising-edge flip-flop capturing a dynamic output reads only the precharge level, and OpenSTA reports no violation.
+     - high
+     - X and Y of the dynamic cells are valid only while CLK = 1. The block captures them with latches open while CLK = 1, checks hold against the precharge and simulates its netlist once.
+     - ``review:dynamic_capture``

@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+MACRO sg13g2_einvn_2
+  CLASS CORE ;
+  SIZE 4.32 BY 3.78 ;
+END sg13g2_einvn_2
+MACRO sg13g2_mux2_2
+  CLASS CORE ;
+  SIZE 5.28 BY 3.78 ;
+END sg13g2_mux2_2
+END LIBRARY

@@ -1,0 +1,40 @@
+# OGBUS
+
+OGBUS is an open library of bus cells for IHP SG13G2: upset-tolerant multiplexers, three-state drivers, a bus holder, a precharged dynamic multiplexer and two bootstrapped BiCMOS drivers. The row cells sit in the kit's 3.78 um CoreSite rows and share their rails, so a block can mix them freely with sg13g2_stdcell. The two drivers are macros with their own LEF.
+
+Every cell starts as an xschem schematic drawn with the kit's device symbols. A Tcl generator running in Magic batch mode reads the schematic's netlist and a short layout recipe, draws each device with the kit's Magic device generators and writes GDS, a Magic view and LEF. Timing and power views come from our own ngspice runs on the netlist that `signoff extract` writes, and the Verilog models from the same cell table.
+
+## Cells
+
+| Cell | Function | Kit counterpart | State |
+|---|---|---|---|
+| og_mux2_2 | X = S ? D1 : D0, double drive | sg13g2_mux2_2 | layout checks pass |
+| og_einvn_2 | Z = !A while TE_B = 0, else high impedance | sg13g2_einvn_2 | layout checks pass |
+| og_mux2_1, og_mux2i_1, og_mux4_1 | multiplexers | sg13g2_mux2_1, sg13g2_mux4_1 | planned |
+| og_einvn_4, og_ebufn_4, og_ebufn_8 | three-state drivers | sg13g2_einvn_4, sg13g2_ebufn_4, sg13g2_ebufn_8 | planned |
+| og_dmux2_1 | X = CLK & (S ? D1 : D0), precharged with keeper | sg13g2_mux2_1 for comparison | planned |
+| og_busholder_1 | holds the last driven level of a bus | sg13g2_sighold | planned |
+| og_bsdrv_n, og_bsdrv_p | bootstrapped BiCMOS line drivers | sg13g2_buf_16 for comparison | planned |
+
+`cells/library.tcl` holds the ports, functions and counterparts of all twelve cells. Areas beside the kit are in `reports/area.md`, and everything that is not met yet is listed in `signoff/pending`.
+
+## Row template
+
+The row template is read from the kit's own sg13g2_inv_1 and sg13g2_fill_1 and from its LEF by `tech/read_kit_template.py`, which writes `tech/template.tcl`. Our cells follow it: Metal1 rails 0.44 um wide on y = 0 and y = 3.78 um, continuous ptap and ntap strips under the rails with contacts on a 0.48 um pitch, the kit's NWell and pSD edges, widths in whole 0.48 um sites and Metal1 pins on the 0.48 um column grid.
+
+This kit has no sg13g2_tapcell and no endcap. Its cells tie their wells inside, as ours do, so the abutment check pairs every row cell with sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1.
+
+## Layout style
+
+Devices sit in one NMOS row and one PMOS row on a 0.255 um half-pitch, with fingers of a stack sharing their contacted diffusion. The recipe names the order of the fingers, the poly bars and gate contacts, the track of each internal net and the device terminal of each pin. Internal nets run in Metal1 in the channel between the rows and at the edges of the device rows, where a crossing contact is shortened to clear them. A few nets of og_mux2_2 run in Metal2 over the device rows. The generator refuses a recipe whose nets would touch or crowd each other, a finger wider than its band (0.74 um NMOS, 1.12 um PMOS) and a pin with no Via1 site on its grid column clear of the cell's own Metal2.
+
+## Set-up
+
+The library needs `$PDK_ROOT` with ihp-sg13g2, Magic 8.3, xschem 3.4, netgen, ngspice 45, KLayout's Python module under `$PYTHON_EXE`, tclsh with tcltest, pytest, and `signoff`, the project's sign-off command.
+
+    make          # netlists, layouts, LEF and extracted netlists of the built cells, under build/
+    make test     # the Tcl and Python tests; the last line reads "N passed, N failed"
+
+`signoff run signoff/ogbus.toml` judges the library. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list. `.ci/run` installs what it needs, runs both commands and the whole sign-off, and prints `signoff/pending`.
+
+`make views` copies the built LEF and template over the committed ones after a deliberate change; signoff's rebuilt check holds them equal on every run.
