@@ -23,7 +23,7 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-set commit [string trim [exec git rev-parse --short HEAD]]
+set commit [string trim [exec git describe --always --dirty --abbrev=7]]
 set rows {}
 foreach cell [ogbus::built] {
     set key $cell.area_um2
