@@ -1,22 +1,28 @@
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(shell tclsh tools/cells.tcl built)
+REFERENCES := $(shell tclsh tools/cells.tcl references)
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCES:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/ogbus_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
-.PHONY: all netlists layouts extracted views reports test clean
+.PHONY: all netlists layouts extracted characterise liberty verilog views reports kit-compare test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: build/tech/template.tcl layouts extracted
+all: build/tech/template.tcl layouts extracted liberty verilog build/lib/reference_typ_1p20V_25C.lib
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS) $(LEFS)
 extracted: $(EXTRACTED)
+liberty: $(LIBS)
+verilog: $(VERILOG)
 
 build/tech/template.tcl: tech/read_kit_template.py
 	@mkdir -p $(@D)
@@ -35,12 +41,36 @@ build/lef/%.lef: build/lef/magic/%.lef gen/lef.tcl
 
 # One extraction run for all cells, because signoff's runs share a work folder.
 $(EXTRACTED) &: $(LAYOUTS) $(NETLISTS) signoff/ogbus.toml
-	signoff extract signoff/ogbus.toml $(CELLS) > build/extract.log 2>&1 \
+	signoff extract signoff/ogbus.toml $(CELLS) $(REFERENCES) > build/extract.log 2>&1 \
 		|| { tail -n 20 build/extract.log; exit 1; }
 
+# CHARACTERISATION
+
+# The deck list depends on the cell table, so its rules are written with the decks
+# and run by a second make that shares this one's job slots.
+build/char/runs.mk: char/decks.tcl char/char.tcl char/arcs.tcl char/reference.tcl cells/library.tcl \
+		signoff/ogbus.limits.toml $(EXTRACTED)
+	tclsh char/decks.tcl
+
+characterise: build/char/done
+build/char/done: build/char/runs.mk char/run.sh
+	+$(MAKE) -f build/char/runs.mk char-runs
+	@touch $@
+
+build/lib/ogbus_%.lib: build/char/done char/liberty.tcl char/measure.tcl $(LEFS)
+	tclsh char/liberty.tcl $* $@
+
+build/lib/reference_typ_1p20V_25C.lib: build/char/done char/liberty.tcl char/measure.tcl
+	tclsh char/liberty.tcl typ_1p20V_25C $@ $(REFERENCES)
+
+$(VERILOG) &: build/lib/ogbus_typ_1p20V_25C.lib gen/verilog.tcl cells/library.tcl
+	tclsh gen/verilog.tcl $< build/verilog $(CELLS)
+
 # Copy the built views over the committed ones after a deliberate change.
-views: $(LEFS) build/tech/template.tcl
+views: $(LEFS) build/tech/template.tcl $(LIBS) $(VERILOG)
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 	cp build/tech/template.tcl tech/template.tcl
 
 # After a whole signoff run
@@ -48,8 +78,14 @@ reports:
 	tclsh tools/area_report.tcl build/signoff/ogbus/report.json \
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef reports/area.md
 
+kit-compare: build/lib/ogbus_typ_1p20V_25C.lib build/lib/reference_typ_1p20V_25C.lib
+	tclsh tools/kit_compare.tcl $^ \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib reports/kit_compare.md
+
 test:
 	tests/run.sh
+
+include tests/offcap.mk
 
 clean:
 	rm -rf build

@@ -99,13 +99,19 @@ namespace eval ogbus {
 
     proc field {cell key} {
         variable cells
-        if {![dict exists $cells $cell]} {error "cell $cell is not in cells/library.tcl"}
-        return [dict get $cells $cell $key]
+        if {[dict exists $cells $cell]} {return [dict get $cells $cell $key]}
+        if {[info exists ::reference::cells] && [dict exists $::reference::cells $cell $key]} {
+            return [dict get $::reference::cells $cell $key]
+        }
+        error "cell $cell is not in cells/library.tcl"
     }
 
     # Netlist port order: the signal ports, then the supplies.
     proc port_order {cell} {
         variable supplies
+        if {[info exists ::reference::cells] && [dict exists $::reference::cells $cell order]} {
+            return [dict get $::reference::cells $cell order]
+        }
         set order {}
         foreach port [field $cell ports] {lappend order [lindex $port 0]}
         return [concat $order $supplies]

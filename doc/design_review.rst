@@ -98,8 +98,8 @@ First review
      - Charge over swing and AC admittance differ by 12 to 17 % on the off three-state output, and the state of A moves it by 27 %.
      - medium
      - Both methods in the A state of the larger value, and a ratio within 1.3 accepted.
-     - The AC cross-check on og_einvn_2, and a planted patch doubling the value.
-     - open (``views:liberty``)
+     - ``tests/offcap.test`` on og_einvn_2 (AC admittance at 10 MHz in the larger A state, ratio within 1.3), and the fault einvn_2_offcap_doubled, which must fail it.
+     - passing
 
 Second review
 -------------
@@ -140,3 +140,63 @@ Five cases were raised by reading the plan and the specification. Each concerns 
      - high
      - X and Y of the dynamic cells are valid only while CLK = 1. The block captures them with latches open while CLK = 1, checks hold against the precharge and simulates its netlist once.
      - ``review:dynamic_capture``
+
+Review of the second review's rules
+-----------------------------------
+
+The rules above change choices that the plan fixes, so they were reviewed before any part was built, by a reviewer who had only the plan and the change. The reviewer ran OpenSTA, OpenROAD, Icarus Verilog and ngspice on stand-in circuits (kit cells and a domino mux drawn from kit devices), and the cases, numbers and runs are in ``doc/plan_change_review.rst``. The amended rules are in ``doc/cells.md``. Every finding concerns a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - To be covered by (pending key)
+   * - R1
+     - OpenSTA places the CLK edge of a ``non_seq`` check at 0 ns, so ``non_seq_setup_rising`` fails the correct negative-edge launch by half a period and ``non_seq_hold_falling`` passes a rising-edge launch.
+     - high
+     - ``setup_rising`` and ``hold_falling`` with ``set_multicycle_path 0 -setup`` on the dynamic inputs.
+     - An OpenSTA case with three launches into og_dmux2_1 at each corner, of which exactly the rising one fails (``review:nonseq_edges``).
+   * - R2
+     - A falling input matters only near the rising edge and a rising one is followed by the output, so a hold searched near the falling edge has no cell boundary.
+     - medium
+     - The hold is the larger of zero and the 10 % runt boundary of rising data, one value, 10 % steps, at the middle slew.
+     - An ngspice bench per dynamic cell and corner, quiet at the Liberty hold and disturbed one delay before the falling edge (``review:dynamic_hold``).
+   * - R3
+     - A latch open while CLK = 1 passes the precharge level for 105 to 160 ps every cycle.
+     - medium
+     - Latch capture only where its output feeds static logic ending in a register, otherwise a flip-flop on the inverted clock.
+     - A deck of og_dmux2_1 into sg13g2_dlhq_1 and a netlist rule over the block (``review:dynamic_capture``).
+   * - R4
+     - Icarus Verilog ignores timing checks and the models are combinational, so one gate-level run sees none of these hazards.
+     - medium
+     - A checker in the block's testbench that fails on a dynamic input changing while its CLK is 1.
+     - A fault launching one og_dmux2_1 input from a rising edge, failed by the checker and by OpenSTA (``review:gate_level_checker``).
+   * - R5
+     - The holder pushes a rising bus out by 10 to 13 % beyond the STA delay at 0.6 pF, and by 26 to 33 % with two holders, which block timing never sees.
+     - medium
+     - One margin read by the overwrite row and the block's derate, rows at the smallest and largest load through A and TE_B.
+     - The overwrite row, and a fault doubling the holder's keeper (``review:holder_overwrite``).
+   * - R6
+     - With a CLK-to-Y arc, OpenSTA reports neither a load under ``min_capacitance`` nor one over ``max_capacitance`` on Y.
+     - medium
+     - The block's timing script checks each driver net against the Liberty limits.
+     - The script, with a case below the minimum that fails (``review:driver_min_load``).
+   * - R7
+     - The first phase after power-up can fail a good driver's swing, and the bootstrap fault no longer gives half the swing.
+     - low
+     - Count phases from the second full clock cycle, and state the fault's expected figure.
+     - The swing bench and the fault entry (``review:swing_definition``).
+   * - R8
+     - A hold search adds about 10 CPU-minutes to a two-core run already near its limit (estimate).
+     - low
+     - Scalar constraints searched in the same session as the setup.
+     - The timed CI run under ``taskset -c 0,1`` (``study:ci_two_cores``).
+   * - R9
+     - The drivers' Verilog delay point (1.0368 pF, sg13g2_buf_16's middle load) lies outside their 0.2 to 1.0 pF grid.
+     - low
+     - The drivers' Verilog delays come from the middle of their own grid.
+     - signoff's liberty check on og_bsdrv_n (``cell:og_bsdrv_n``).

@@ -1,0 +1,331 @@
+set char_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $char_root cells library.tcl]
+source [file join $char_root char reference.tcl]
+source [file join $char_root char arcs.tcl]
+source [file join $char_root char measure.tcl]
+
+namespace eval char {
+    variable root $::char_root
+    variable lower 0.2                  ;# slew thresholds, as the kit's Liberty
+    variable upper 0.8
+    variable quick 0.05                 ;# ns, the edge that only sets a state
+    variable pull_ohms 1000             ;# holds a disabled output at the other rail before enabling
+    variable options "method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+}
+
+# CORNERS AND GRID
+
+# Corners of the locked specification: name, process, vdd, temp, hbt
+proc char::corners {} {
+    variable root
+    set file [file join $root signoff ogbus.limits.toml]
+    if {![file readable $file]} {error "no $file"}
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set corners {}
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        set corner [dict create hbt typ]
+        foreach line [split $block \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {dict set corner $key $value}
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {error "a corner in $file has no $key"}
+        }
+        lappend corners $corner
+    }
+    if {[llength $corners] == 0} {error "$file names no corner"}
+    return $corners
+}
+
+proc char::corner {name} {
+    foreach corner [corners] {
+        if {[dict get $corner name] eq $name} {return $corner}
+    }
+    error "no corner named $name"
+}
+
+proc char::kit_liberty {corner_name} {
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner_name.lib]
+}
+
+# Slew and load index of the kit counterpart's first cell_rise table, in ns and pF
+proc char::grid {cell corner_name} {
+    set counterpart [ogbus::field $cell counterpart]
+    set file [kit_liberty $corner_name]
+    if {![file readable $file]} {error "no kit Liberty at $file"}
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell ($counterpart)" $text]
+    if {$start < 0} {error "the kit Liberty of $corner_name has no $counterpart"}
+    set rest [string range $text $start end]
+    if {![regexp {cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\("([^"]*)"\);\s*index_2\s*\("([^"]*)"\)} $rest -> first second]} {
+        error "cannot read the cell_rise index of $counterpart"
+    }
+    set slews [lmap value [split $first ,] {string trim $value}]
+    set loads [lmap value [split $second ,] {string trim $value}]
+    foreach value [concat $slews $loads] {
+        if {![string is double -strict $value] || $value <= 0} {error "the index of $counterpart holds '$value'"}
+    }
+    return [list $slews $loads]
+}
+
+# RUNS OF ONE CELL AT ONE CORNER
+
+proc char::output_pin {cell} {
+    set outputs [lsearch -all -inline -index 1 [ogbus::field $cell ports] output]
+    if {[llength $outputs] != 1} {error "$cell has [llength $outputs] outputs; the characteriser takes one"}
+    return [lindex $outputs 0 0]
+}
+
+proc char::input_pins {cell} {
+    return [lmap port [lsearch -all -inline -index 1 [ogbus::field $cell ports] input] {lindex $port 0}]
+}
+
+proc char::cell_arcs {cell} {
+    return [arcs::find [input_pins $cell] [ogbus::field $cell function] [ogbus::field $cell three_state]]
+}
+
+# Run names: one timing deck per arc and side state, one disable deck per three-state
+# side state, and the static and off-capacitance decks.
+proc char::runs {cell} {
+    set runs {}
+    foreach arc [cell_arcs $cell] {
+        set name [dict get $arc related]_[arcs::label [dict get $arc side]]
+        lappend runs [list timing_$name $arc]
+        if {[dict get $arc kind] eq "three_state"} {lappend runs [list disable_$name $arc]}
+    }
+    lappend runs [list static {}]
+    if {[ogbus::field $cell three_state] ne ""} {lappend runs [list offcap {}]}
+    return $runs
+}
+
+# DECK TEXT
+
+proc char::header {cell corner title} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $corner process]
+    set lines [list "* $cell $title, [dict get $corner name]"]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerMOShv.lib mos_$process"
+    lappend lines ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]"
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    variable root
+    lappend lines ".include [file join $root build extracted $cell.spice]"
+    lappend lines "xdut [ogbus::port_order $cell] $cell" "vvdd VDD 0 {vdd}" "vvss VSS 0 0"
+    return $lines
+}
+
+proc char::level {corner value} {
+    return [expr {$value ? [dict get $corner vdd] : 0}]
+}
+
+# One edge of an input as PWL points: level before, at START the ramp begins
+proc char::pwl {before after start ramp} {
+    return "$start $before [expr {$start + $ramp}] $after"
+}
+
+proc char::timing_deck {cell corner arc grid} {
+    variable lower
+    variable upper
+    variable options
+    variable pull_ohms
+    lassign $grid slews loads
+    set vdd [dict get $corner vdd]
+    set out [output_pin $cell]
+    set related [dict get $arc related]
+    set side [dict get $arc side]
+    set three_state [expr {[dict get $arc kind] eq "three_state"}]
+
+    # The first edge leaves the level where the output is 0 or z; a three-state deck
+    # times only that enabling edge.
+    set low [dict get $arc low]
+    set high [dict get $arc high]
+    if {$three_state} {
+        set start [expr {$low eq "z" ? 0 : 1}]
+        set driven [expr {$low eq "z" ? $high : $low}]
+        set first_target $driven
+    } else {
+        set start 0
+        set first_target $high
+    }
+    set rise1 [expr {$start == 0 ? "rise" : "fall"}]
+    set rise2 [expr {$start == 0 ? "fall" : "rise"}]
+    set out1 [expr {$first_target ? "rise" : "fall"}]
+    set out2 [expr {$first_target ? "fall" : "rise"}]
+
+    set lines [header $cell $corner "$related timing, [arcs::label $side]"]
+    lappend lines ".param sl=1e-11 ld=1e-15 tr={sl/[format %.6g [expr {$upper - $lower}]]} win={tr+0.5e-9+15e-9*ld/1e-12}"
+    lappend lines ".param t1s=0.1e-9 t2s={t1s+tr+win}"
+    set before [level $corner $start]
+    set after [level $corner [expr {1 - $start}]]
+    set source "v$related $related 0 pwl(0 $before {t1s} $before {t1s+tr} $after"
+    if {!$three_state} {append source " {t2s} $after {t2s+tr} $before"}
+    lappend lines "$source)"
+    dict for {pin value} $side {lappend lines "v$pin $pin 0 [level $corner $value]"}
+    lappend lines "cload $out 0 {ld}"
+    if {$three_state} {
+        set rail [level $corner [expr {1 - $first_target}]]
+        lappend lines "vhold hold 0 pwl(0 1 {t1s-40e-12} 1 {t1s-20e-12} 0)"
+        lappend lines "bhold $out 0 i=v(hold)*(v($out)-$rail)/$pull_ohms"
+    }
+    lappend lines ".option $options"
+
+    set half [expr {$vdd / 2}]
+    set low_mark [expr {$vdd * ($out1 eq "rise" ? $lower : $upper)}]
+    set high_mark [expr {$vdd * ($out1 eq "rise" ? $upper : $lower)}]
+    lappend lines ".control" "set slews = ( [lmap value $slews {format %.6g [expr {$value * 1e-9}]}] )" \
+        "set loads = ( [lmap value $loads {format %.6g [expr {$value * 1e-12}]}] )" "let row = 0"
+    lappend lines "foreach sl \$slews" "let column = 0" "foreach ld \$loads" \
+        "alterparam sl=\$sl" "alterparam ld=\$ld" "reset" \
+        "let tr = \$sl/[format %.6g [expr {$upper - $lower}]]" "let win = tr + 0.5e-9 + 15e-9*\$ld/1e-12" \
+        "let t1s = 0.1e-9" "let t2s = t1s + tr + win"
+    if {$three_state} {
+        lappend lines "let tend = t2s"
+    } else {
+        lappend lines "let tend = t2s + tr + win"
+    }
+    lappend lines "let tmax = tr/20" "if tmax > 10e-12" "let tmax = 10e-12" "end" "if tmax < 1e-12" "let tmax = 1e-12" "end" \
+        "tran 1e-12 \$&tend 0 \$&tmax" \
+        "meas tran delay_one trig v($related) val=$half $rise1=1 targ v($out) val=$half $out1=1" \
+        "meas tran slew_one trig v($out) val=$low_mark $out1=1 targ v($out) val=$high_mark $out1=1" \
+        "let window_one = t2s - 1e-12" "let window_zero = window_one - 0.05*win" \
+        "meas tran charge_one integ i(vvdd) from=0.05e-9 to=\$&window_one" \
+        "meas tran leak_one avg i(vvdd) from=\$&window_zero to=\$&window_one"
+    if {$three_state} {
+        lappend lines "echo result point \$&row \$&column \$&delay_one \$&slew_one \$&charge_one \$&leak_one \$&window_one"
+    } else {
+        set low_mark2 [expr {$vdd * ($out2 eq "rise" ? $lower : $upper)}]
+        set high_mark2 [expr {$vdd * ($out2 eq "rise" ? $upper : $lower)}]
+        lappend lines \
+            "meas tran delay_two trig v($related) val=$half $rise2=1 targ v($out) val=$half $out2=1" \
+            "meas tran slew_two trig v($out) val=$low_mark2 $out2=1 targ v($out) val=$high_mark2 $out2=1" \
+            "let window_two = tend - 1e-12" "let window_three = window_two - 0.05*win" \
+            "meas tran charge_two integ i(vvdd) from=\$&window_one to=\$&window_two" \
+            "meas tran leak_two avg i(vvdd) from=\$&window_three to=\$&window_two" \
+            "let length_two = window_two - window_one" \
+            "echo result point \$&row \$&column \$&delay_one \$&slew_one \$&charge_one \$&leak_one \$&window_one \$&delay_two \$&slew_two \$&charge_two \$&leak_two \$&length_two"
+    }
+    lappend lines "destroy all" "let column = column + 1" "end" "let row = row + 1" "end" \
+        "echo result done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Turn-off time of a three-state output: from the related pin's midpoint until the
+# current into a source holding the output at VDD/2 has fallen to a tenth of its
+# enabled value. The load does not enter, so one run a slew serves the whole row.
+proc char::disable_deck {cell corner arc grid} {
+    variable lower
+    variable upper
+    variable options
+    lassign $grid slews
+    set vdd [dict get $corner vdd]
+    set out [output_pin $cell]
+    set related [dict get $arc related]
+    set side [dict get $arc side]
+    set enabled [expr {[dict get $arc low] eq "z" ? 1 : 0}]
+    set before [level $corner $enabled]
+    set after [level $corner [expr {1 - $enabled}]]
+    set edge [expr {$enabled ? "fall" : "rise"}]
+
+    set lines [header $cell $corner "$related turn-off, [arcs::label $side]"]
+    lappend lines ".param sl=1e-11 tr={sl/[format %.6g [expr {$upper - $lower}]]}"
+    lappend lines "v$related $related 0 pwl(0 $before 0.2e-9 $before {0.2e-9+tr} $after)"
+    dict for {pin value} $side {lappend lines "v$pin $pin 0 [level $corner $value]"}
+    lappend lines "vclamp $out 0 [expr {$vdd / 2}]" ".option $options"
+    lappend lines ".control" "set slews = ( [lmap value $slews {format %.6g [expr {$value * 1e-9}]}] )" "let row = 0" \
+        "foreach sl \$slews" "alterparam sl=\$sl" "reset" \
+        "let tr = \$sl/[format %.6g [expr {$upper - $lower}]]" "let tend = 0.2e-9 + 3*tr + 2e-9" \
+        "let tmax = tr/20" "if tmax > 10e-12" "let tmax = 10e-12" "end" "if tmax < 1e-12" "let tmax = 1e-12" "end" \
+        "tran 1e-12 \$&tend 0 \$&tmax" \
+        "meas tran current_on find i(vclamp) at=0.19e-9" \
+        "let tenth = 0.1*current_on" \
+        "meas tran time_mid when v($related)=[expr {$vdd / 2}] $edge=1" \
+        "meas tran time_off when i(vclamp)=\$&tenth cross=1 from=0.2e-9" \
+        "let delay = time_off - time_mid" \
+        "echo result row \$&row \$&delay \$&current_on" \
+        "destroy all" "let row = row + 1" "end" "echo result done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Leakage in every input state, and each input's capacitance as charge over swing
+# on a quick edge, in every side state, with the lightest load on the output
+proc char::static_deck {cell corner grid} {
+    variable quick
+    variable options
+    lassign $grid slews loads
+    set vdd [dict get $corner vdd]
+    set out [output_pin $cell]
+    set inputs [input_pins $cell]
+    set ramp [expr {$quick * 1e-9 / (0.8 - 0.2)}]
+    set lines [header $cell $corner "leakage and input capacitance"]
+    foreach pin $inputs {lappend lines "v$pin $pin 0 pwl(0 0 1 0)"}
+    lappend lines "cload $out 0 [expr {[lindex $loads 0] * 1e-12}]" ".option $options" ".control"
+    foreach state [arcs::states $inputs] {
+        foreach pin $inputs {
+            set volts [level $corner [dict get $state $pin]]
+            lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
+        }
+        lappend lines "op" "let power = -i(vvdd)*$vdd" "echo result leakage_[arcs::label $state] \$&power"
+    }
+    foreach pin $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        foreach side [arcs::states $others] {
+            dict for {other value} $side {
+                set volts [level $corner $value]
+                lappend lines "alter @v$other\[pwl\] = \[ 0 $volts 1 $volts \]"
+            }
+            lappend lines "alter @v$pin\[pwl\] = \[ 0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0 \]" \
+                "tran 1e-12 6e-9 0 5e-12" \
+                "meas tran charge_rise integ i(v$pin) from=0.1e-9 to=2.9e-9" \
+                "meas tran charge_fall integ i(v$pin) from=2.9e-9 to=5.9e-9" \
+                "let up = -charge_rise/$vdd" "let down = charge_fall/$vdd" \
+                "echo result capacitance_${pin}_[arcs::label $side] \$&up \$&down" "destroy all"
+        }
+        lappend lines "alter @v$pin\[pwl\] = \[ 0 0 1 0 \]"
+    }
+    lappend lines "echo result done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Capacitance of a disabled three-state output, in each state of the other inputs
+# that turns it off: a source sweeps the output over the rails and the charge is read.
+proc char::offcap_deck {cell corner} {
+    variable quick
+    variable options
+    set vdd [dict get $corner vdd]
+    set out [output_pin $cell]
+    set inputs [input_pins $cell]
+    set ramp [expr {$quick * 1e-9 / (0.8 - 0.2)}]
+    set lines [header $cell $corner "disabled output capacitance"]
+    foreach pin $inputs {lappend lines "v$pin $pin 0 0"}
+    lappend lines "vout $out 0 pwl(0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0)"
+    lappend lines ".option $options" ".control"
+    foreach state [arcs::states $inputs] {
+        if {[arcs::output [ogbus::field $cell function] [ogbus::field $cell three_state] $state] ne "z"} continue
+        foreach pin $inputs {lappend lines "alter v$pin dc=[level $corner [dict get $state $pin]]"}
+        lappend lines "tran 1e-12 6e-9 0 5e-12" \
+            "meas tran charge_rise integ i(vout) from=0.1e-9 to=2.9e-9" \
+            "meas tran charge_fall integ i(vout) from=2.9e-9 to=5.9e-9" \
+            "let up = -charge_rise/$vdd" "let down = charge_fall/$vdd" \
+            "echo result offcap_[arcs::label $state] \$&up \$&down" "destroy all"
+    }
+    lappend lines "echo result done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc char::deck {cell corner run arc grid} {
+    switch -glob -- $run {
+        timing_* {return [timing_deck $cell $corner $arc $grid]}
+        disable_* {return [disable_deck $cell $corner $arc $grid]}
+        static {return [static_deck $cell $corner $grid]}
+        offcap {return [offcap_deck $cell $corner]}
+    }
+    error "no deck for run $run"
+}
+
+proc char::folder {corner_name cell run} {
+    variable root
+    return [file join $root build char $corner_name $cell $run]
+}

@@ -1,0 +1,3 @@
+.PHONY: test-offcap
+test-offcap:
+	tclsh tests/offcap.test

@@ -8,15 +8,26 @@ Every cell starts as an xschem schematic drawn with the kit's device symbols. A 
 
 | Cell | Function | Kit counterpart | State |
 |---|---|---|---|
-| og_mux2_2 | X = S ? D1 : D0, double drive | sg13g2_mux2_2 | layout checks pass |
-| og_einvn_2 | Z = !A while TE_B = 0, else high impedance | sg13g2_einvn_2 | layout checks pass |
+| og_mux2_2 | X = S ? D1 : D0, double drive | sg13g2_mux2_2 | layout and timing views pass signoff's checks |
+| og_einvn_2 | Z = !A while TE_B = 0, else high impedance | sg13g2_einvn_2 | layout and timing views pass signoff's checks |
 | og_mux2_1, og_mux2i_1, og_mux4_1 | multiplexers | sg13g2_mux2_1, sg13g2_mux4_1 | planned |
 | og_einvn_4, og_ebufn_4, og_ebufn_8 | three-state drivers | sg13g2_einvn_4, sg13g2_ebufn_4, sg13g2_ebufn_8 | planned |
 | og_dmux2_1 | X = CLK & (S ? D1 : D0), precharged with keeper | sg13g2_mux2_1 for comparison | planned |
 | og_busholder_1 | holds the last driven level of a bus | sg13g2_sighold | planned |
 | og_bsdrv_n, og_bsdrv_p | bootstrapped BiCMOS line drivers | sg13g2_buf_16 for comparison | planned |
 
-`cells/library.tcl` holds the ports, functions and counterparts of all twelve cells. Areas beside the kit are in `reports/area.md`, and everything that is not met yet is listed in `signoff/pending`.
+`cells/library.tcl` holds the ports, functions and counterparts of all twelve cells. Areas beside the kit are in `reports/area.md`, delays, capacitances, leakage and energy beside the kit in `reports/kit_compare.md`, and everything that is not met yet is listed in `signoff/pending`.
+
+## Views
+
+| View | Files | Made by |
+|---|---|---|
+| Layout | `build/gds/CELL.gds`, `build/mag/CELL.mag` | `gen/ogbus.tcl` in Magic |
+| Abstract | `lef/CELL.lef` | Magic's `lef write` and `gen/lef.tcl` |
+| Timing and power | `lib/ogbus_typ_1p20V_25C.lib`, `lib/ogbus_slow_1p08V_125C.lib`, `lib/ogbus_fast_1p32V_m40C.lib` | `char/` on ngspice 45 (see `doc/characterisation.md`) |
+| Function | `verilog/CELL.v` | `gen/verilog.tcl`, with the typical Liberty's delays at the middle of the grid |
+
+The committed views are copies of the built ones, held equal by signoff's rebuilt check.
 
 ## Row template
 
@@ -30,11 +41,11 @@ Devices sit in one NMOS row and one PMOS row on a 0.255 um half-pitch, with fing
 
 ## Set-up
 
-The library needs `$PDK_ROOT` with ihp-sg13g2, Magic 8.3, xschem 3.4, netgen, ngspice 45, KLayout's Python module under `$PYTHON_EXE`, tclsh with tcltest, pytest, and `signoff`, the project's sign-off command.
+The library needs `$PDK_ROOT` with ihp-sg13g2, Magic 8.3, xschem 3.4, netgen, ngspice 45, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE`, tclsh with tcltest, pytest, and `signoff`, the project's sign-off command.
 
-    make          # netlists, layouts, LEF and extracted netlists of the built cells, under build/
+    make          # netlists, layouts, LEF, extraction, characterisation and Verilog, under build/
     make test     # the Tcl and Python tests; the last line reads "N passed, N failed"
 
 `signoff run signoff/ogbus.toml` judges the library. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list. `.ci/run` installs what it needs, runs both commands and the whole sign-off, and prints `signoff/pending`.
 
-`make views` copies the built LEF and template over the committed ones after a deliberate change; signoff's rebuilt check holds them equal on every run.
+`make views` copies the built LEF, Liberty, Verilog and template over the committed ones after a deliberate change.

@@ -21,16 +21,18 @@ The layout is twelve sites wide. Y and the PMOS middle node of the AOI run in Me
 
 ## Dynamic cells (og_dmux2_1, og_bsdrv_n, og_bsdrv_p)
 
-These rules hold for every dynamic cell, in addition to the plan's precharge setting:
+These rules hold for every dynamic cell, in addition to the plan's precharge setting. They come from the second review and were amended by the review of the change (`doc/plan_change_review.rst`):
 
-- The data and select inputs (A of the drivers) must settle before CLK rises and stay stable until CLK falls. Liberty gives each of them `non_seq_setup_rising` and a hold constraint to the falling CLK edge, characterised against the same high phase, so a launch on the rising edge fails timing.
-- X of og_dmux2_1 and Y of both drivers are valid only while CLK = 1. A block captures them with latches open while CLK = 1, with hold checked against the precharge, never with a rising-edge flip-flop on the same clock. The routed block's netlist is simulated once at gate level to show it.
+- The data and select inputs (A of the drivers) must settle before CLK rises and stay stable until CLK falls. OpenSTA places the CLK edge of a `non_seq` check at time zero, so Liberty uses the standard `setup_rising` and `hold_falling` types from each input to CLK, and the block's SDC adds `set_multicycle_path 0 -setup -rise_from` the clock on those inputs, with its reason beside it. A launch on the rising edge then fails setup, and a launch from a negative-edge flip-flop passes.
+- The hold to the falling edge is the larger of zero and the boundary at which rising data late in the phase leaves a runt of 10 % of VDD on the output, one value for both data edges, searched with a step of 10 % of the value and at least 5 ps, at the middle slew.
+- X of og_dmux2_1 and Y of both drivers are valid only while CLK = 1. A block captures them with latches open while CLK = 1 only where the latch output feeds static logic that ends in a register, because such a latch passes the precharge level for a moment in every cycle. A clean capture uses a flip-flop on the inverted clock. Hold against the precharge is timed. The block's testbench carries a checker that fails on any change of a dynamic input while its CLK is 1.
 
 ## Bus holder (og_busholder_1)
 
-- A lone og_einvn_2, and a lone sg13g2_einvn_2 for comparison, must flip a bus held by og_busholder_1 in both directions, at the largest bus load of the driver's Liberty and at every corner, within a delay that block timing includes. This is a row of our own configuration.
+- A lone og_einvn_2, and a lone sg13g2_einvn_2 for comparison, must flip a bus held by og_busholder_1 in both directions, through A and through TE_B, at the smallest and the largest load of the driver's Liberty and at every corner. The delay must stay within the driver's Liberty delay at that load times one margin, kept in one file that both this row and the block's SDC (`set_timing_derate -late -cell_delay` on the bus drivers) read. This is a row of our own configuration, and a fault that doubles the holder's keeper must fail it.
 
 ## Bootstrapped drivers (og_bsdrv_n, og_bsdrv_p)
 
-- The swing figure of the swing and stopped-clock rows, and of the maximum clock rate search, is the least over every phase and both values of A of V(Y)/VDD where Y should be high and 1 - V(Y)/VDD where Y should be low, each read with `find ... at=` at the end of the phase.
-- The load grid starts at 0.2 pF, and the Liberty gives `min_capacitance` 0.2 pF on Y, the lightest load the device stress rows are run at.
+- The swing figure of the swing and stopped-clock rows, and of the maximum clock rate search, is the least over every phase from the second full clock cycle on and both values of A of V(Y)/VDD where Y should be high and 1 - V(Y)/VDD where Y should be low, each read with `find ... at=` at the end of the phase.
+- The load grid starts at 0.2 pF, and the Liberty gives `min_capacitance` 0.2 pF on Y. OpenSTA does not report a load under it on a net that the clock reaches, so the block's timing script reads each driver's net capacitance and fails it outside the Liberty limits.
+- The Verilog delays of the drivers come from the middle of their own grid, not from sg13g2_buf_16's.
