@@ -15,14 +15,19 @@ namespace eval char {
 
 # CORNERS AND GRID
 
+proc char::text_of {file what} {
+    if {![file readable $file]} {error "no $what at $file"}
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Corners of the locked specification: name, process, vdd, temp, hbt
 proc char::corners {} {
     variable root
     set file [file join $root signoff ogbus.limits.toml]
-    if {![file readable $file]} {error "no $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [text_of $file "specification"]
     set corners {}
     foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
         set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
@@ -53,11 +58,7 @@ proc char::kit_liberty {corner_name} {
 # Slew and load index of the kit counterpart's first cell_rise table, in ns and pF
 proc char::grid {cell corner_name} {
     set counterpart [ogbus::field $cell counterpart]
-    set file [kit_liberty $corner_name]
-    if {![file readable $file]} {error "no kit Liberty at $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [text_of [kit_liberty $corner_name] "kit Liberty"]
     set start [string first "cell ($counterpart)" $text]
     if {$start < 0} {error "the kit Liberty of $corner_name has no $counterpart"}
     set rest [string range $text $start end]
@@ -277,11 +278,7 @@ proc char::static_deck {cell corner grid} {
                 lappend lines "alter @v$other\[pwl\] = \[ 0 $volts 1 $volts \]"
             }
             lappend lines "alter @v$pin\[pwl\] = \[ 0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0 \]" \
-                "tran 1e-12 6e-9 0 5e-12" \
-                "meas tran charge_rise integ i(v$pin) from=0.1e-9 to=2.9e-9" \
-                "meas tran charge_fall integ i(v$pin) from=2.9e-9 to=5.9e-9" \
-                "let up = -charge_rise/$vdd" "let down = charge_fall/$vdd" \
-                "echo result capacitance_${pin}_[arcs::label $side] \$&up \$&down" "destroy all"
+                {*}[sweep_lines v$pin $vdd capacitance_${pin}_[arcs::label $side]]
         }
         lappend lines "alter @v$pin\[pwl\] = \[ 0 0 1 0 \]"
     }
@@ -305,14 +302,19 @@ proc char::offcap_deck {cell corner} {
     foreach state [arcs::states $inputs] {
         if {[arcs::output [ogbus::field $cell function] [ogbus::field $cell three_state] $state] ne "z"} continue
         foreach pin $inputs {lappend lines "alter v$pin dc=[level $corner [dict get $state $pin]]"}
-        lappend lines "tran 1e-12 6e-9 0 5e-12" \
-            "meas tran charge_rise integ i(vout) from=0.1e-9 to=2.9e-9" \
-            "meas tran charge_fall integ i(vout) from=2.9e-9 to=5.9e-9" \
-            "let up = -charge_rise/$vdd" "let down = charge_fall/$vdd" \
-            "echo result offcap_[arcs::label $state] \$&up \$&down" "destroy all"
+        lappend lines {*}[sweep_lines vout $vdd offcap_[arcs::label $state]]
     }
     lappend lines "echo result done" "quit" ".endc" ".end"
     return [join $lines \n]
+}
+
+# Charge over swing of SOURCE for the rising and falling sweep of a 6 ns run
+proc char::sweep_lines {source vdd key} {
+    return [list "tran 1e-12 6e-9 0 5e-12" \
+        "meas tran charge_rise integ i($source) from=0.1e-9 to=2.9e-9" \
+        "meas tran charge_fall integ i($source) from=2.9e-9 to=5.9e-9" \
+        "let up = -charge_rise/$vdd" "let down = charge_fall/$vdd" \
+        "echo result $key \$&up \$&down" "destroy all"]
 }
 
 proc char::deck {cell corner run arc grid} {

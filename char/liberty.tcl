@@ -37,10 +37,7 @@ proc liberty::cell_area {cell} {
     if {[dict exists $reference::cells $cell]} {
         set file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     }
-    if {![file readable $file]} {error "no LEF of $cell at $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [char::text_of $file "LEF of $cell"]
     set start [string first "MACRO $cell" $text]
     if {$start < 0} {error "no MACRO $cell in $file"}
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start end] -> width height]} {

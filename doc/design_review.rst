@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and its findings are tracked here with the test or run that covers each. A status of *passing* means the named test or signoff item passes on the current commit; *open* means the part is not built yet and the finding stands on ``signoff/pending`` under the key given.
+Before any design work, three reviewers worked failing cases against the plan (the shared design review of the plan). Their findings are tracked here with the test or run that covers each. A status of *passing* means the named test or signoff item passes on the current commit; *open* means the part is not built yet and the finding stands on ``signoff/pending`` under the key given.
 
 First review
 ------------
@@ -144,7 +144,7 @@ Five cases were raised by reading the plan and the specification. Each concerns 
 Review of the second review's rules
 -----------------------------------
 
-The rules above change choices that the plan fixes, so they were reviewed before any part was built, by a reviewer who had only the plan and the change. The reviewer ran OpenSTA, OpenROAD, Icarus Verilog and ngspice on stand-in circuits (kit cells and a domino mux drawn from kit devices), and the cases, numbers and runs are in ``doc/plan_change_review.rst``. The amended rules are in ``doc/cells.md``. Every finding concerns a part that is not built yet.
+The rules above change choices that the plan fixes, so before any part was built a reviewer who had only the plan and the change worked failing cases against them. The reviewer ran OpenSTA, OpenROAD, Icarus Verilog and ngspice on stand-in circuits (kit cells and a domino mux drawn from kit devices), and the cases, numbers and runs are in ``doc/plan_change_review.rst``. The amended rules are in ``doc/cells.md``. Every finding concerns a part that is not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,9 @@ netlist=build/xschem/$cell.spice
 [ -f "$schematic" ] || fail "$schematic not found"
 
 # RUN XSCHEM
-mkdir -p build/xschem/home build/xschem/tmp
+# xschem creates $HOME/.xschem at start-up, and a run that loses that race to a
+# parallel one exits 1, so the folder is made here first.
+mkdir -p build/xschem/home/.xschem build/xschem/tmp
 rm -f "$netlist"
 
 # HOME points under build/, because xschem writes .xschem/recent_files and a copy of its xschemrc there on every run.
