@@ -12,11 +12,11 @@ LIBS := $(CORNERS:%=build/lib/ogbus_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
-.PHONY: all netlists layouts extracted characterise liberty verilog views reports kit-compare test clean
+.PHONY: all netlists layouts extracted characterise liberty verilog block block-timing views reports kit-compare test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: build/tech/template.tcl layouts extracted liberty verilog build/lib/reference_typ_1p20V_25C.lib
+all: build/tech/template.tcl layouts extracted liberty verilog build/lib/reference_typ_1p20V_25C.lib block
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS) $(LEFS)
@@ -65,6 +65,26 @@ build/lib/reference_typ_1p20V_25C.lib: build/char/done char/liberty.tcl char/mea
 
 $(VERILOG) &: build/lib/ogbus_typ_1p20V_25C.lib gen/verilog.tcl cells/library.tcl
 	tclsh gen/verilog.tcl $< build/verilog $(CELLS)
+
+# ROUTED BLOCK
+
+BLOCK_RESULTS := build/block/work/results/ihp-sg13g2/ogbus_block/base
+block: build/block/6_final.odb
+
+# The flow runs in a make of its own, so this make's flags and job slots stay out of it.
+build/block/6_final.odb build/block/6_final.gds &: block/config.mk block/ogbus_block.v block/constraint.sdc \
+		block/dont_touch.tcl block/release.tcl $(LEFS) $(LAYOUTS) build/lib/ogbus_typ_1p20V_25C.lib
+	rm -rf build/block/work
+	mkdir -p build/block
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL OGBUS_ROOT=$(CURDIR) OGBUS_CELLS="$(CELLS)" \
+		make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/build/block/work NUM_CORES=$$(nproc) > build/block/flow.log 2>&1 \
+		|| { tail -n 30 build/block/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v \
+		$(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/6_final.sdc build/block/
+
+block-timing: build/block/6_final.odb $(LIBS)
+	tclsh tools/block_timing.tcl reports/block_timing.md $(CORNERS)
 
 # Copy the built views over the committed ones after a deliberate change.
 views: $(LEFS) build/tech/template.tcl $(LIBS) $(VERILOG)

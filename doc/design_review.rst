@@ -20,8 +20,8 @@ First review
      - A bus bit with several three-state drivers and a holder stops ORFS synthesis at ``check -assert`` (multiple conflicting drivers).
      - high
      - The block's top is a structural netlist given as ``SYNTH_NETLIST_FILES``, and our cells are kept with ``set_dont_touch``.
-     - The routed block, and a check on the routed database that each bus bit keeps all its drivers, with a case missing one.
-     - open (``ogbus:routed``, ``study:bus_drivers_kept``)
+     - The routed block under ``block/`` (two og_einvn_2 drivers on each of four bus bits), signoff's routed check, and ``tests/bus_drivers.test``, which reads the routed database and fails a netlist with a driver that the block lacks or has on another net. Building the block showed two more places where a flow drops drivers: the floorplan's ``eliminate_dead_logic`` removed one driver of every bus bit, and the resizer stops on a net with several drivers (RSZ-0074). The block's cells are therefore marked dont_touch before the floorplan (lifted for the power grid's ``global_connect``, which passes over marked instances), and the repair after global routing is left out.
+     - passing for og_einvn_2; open for og_ebufn_4 (``block:central_cells``)
    * - O2
      - Reading ``w`` as the finger width, or as the total but drawn per finger, breaks LVS or DRC of every multi-finger device.
      - high

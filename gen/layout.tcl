@@ -15,6 +15,8 @@ namespace eval layout {
     variable via_half 100          ;# Via1 area as Magic draws it
     variable via_m1_long 145       ;# V1.c1
     variable via_m1_short 105      ;# V1.c
+    variable landing_half 145      ;# a router's Via1 landing, half its long side
+    variable cut_half 95           ;# Via1 cut
 
     variable template
     variable rows
@@ -569,18 +571,18 @@ proc layout::strap {context key m1_runs} {
 
 # PINS
 
-# True when a router's Via1 on the pin column, with its vertical Metal2 landing,
-# fits somewhere on the pin and keeps M2.b spacing to the cell's own Metal2.
+# True when a router's Via1 on the pin column, its cut inside the pin, has a Metal2
+# landing (0.29 um by 0.20 um) that keeps M2.b spacing to the cell's own Metal2.
 proc layout::reachable {context column low high} {
-    variable via_m1_long
+    variable landing_half
     variable m2_half
     for {set y [expr {$low + 95}]} {$y <= $high - 95} {incr y 5} {
         set free 1
         foreach shape [dict get $context shapes] {
             lassign $shape layer a1 b1 a2 b2
             if {$layer ne "m2"} continue
-            set dx [expr {max($a1 - ($column + $m2_half), ($column - $m2_half) - $a2, 0)}]
-            set dy [expr {max($b1 - ($y + $via_m1_long), ($y - $via_m1_long) - $b2, 0)}]
+            set dx [expr {max($a1 - ($column + $landing_half), ($column - $landing_half) - $a2, 0)}]
+            set dy [expr {max($b1 - ($y + $m2_half), ($y - $m2_half) - $b2, 0)}]
             if {hypot($dx, $dy) < 210} {set free 0; break}
         }
         if {$free} {return 1}
@@ -606,6 +608,7 @@ proc layout::clear {context net x1 y1 x2 y2} {
 proc layout::pins {context} {
     variable recipe
     variable template
+    variable cut_half
     variable strap_half
     variable m1_half
     variable contact_half
@@ -652,26 +655,45 @@ proc layout::pins {context} {
         }
         if {$shape eq ""} {fail "pin $name: $device has no $part terminal with Metal1 to label"}
 
-        # Reach the nearest pin column
+        # Reach the nearest pin column with room for a router's Via1 cut. A tall strap
+        # gets a tab across the channel.
         lassign $shape x1 y1 x2 y2
         set centre [expr {($x1 + $x2) / 2}]
         set column [expr {round(double($centre - $offset) / $pitch) * $pitch + $offset}]
-        if {$column - 80 < $x1} {set x1 [expr {$column - 80}]}
-        if {$column + 80 > $x2} {set x2 [expr {$column + 80}]}
-        # Grow a small pin to the Metal1 minimum area on whichever side stays clear of other nets.
-        set needed [expr {int(ceil(90000.0 / ($y2 - $y1) / 5)) * 5}]
-        if {$x2 - $x1 < $needed} {
-            set grow [expr {$needed - ($x2 - $x1)}]
-            set options [list [list $x1 [expr {$x2 + $grow}]] [list [expr {$x1 - $grow}] $x2]]
-            set placed 0
-            foreach option $options {
-                lassign $option a b
-                if {[clear $context $terminal_net $a $y1 $b $y2]} {set x1 $a; set x2 $b; set placed 1; break}
+        set left [expr {$column - $cut_half}]
+        set right [expr {$column + $cut_half}]
+        if {$y2 - $y1 > 400 && ($left < $x1 || $right > $x2)} {
+            set middle [row_y cm]
+            set tab_low [expr {max($y1, $middle - 130)}]
+            set tab_high [expr {min($y2, $middle + 130)}]
+            if {$tab_high - $tab_low < 260} {
+                set tab_low [expr {($y1 + $y2) / 2 - 130}]
+                set tab_high [expr {$tab_low + 260}]
             }
-            if {!$placed} {fail "pin $name has no room to reach the Metal1 minimum area"}
+            set tab [list [expr {min($x1, $left)}] $tab_low [expr {max($x2, $right)}] $tab_high]
+            if {![clear $context $terminal_net {*}$tab]} {fail "pin $name has no room for a tab to its pin column"}
+            add context m1 {*}$tab $terminal_net
+            set access $tab
+        } else {
+            set x1 [expr {min($x1, $left)}]
+            set x2 [expr {max($x2, $right)}]
+            # Grow a small pin to the Metal1 minimum area on whichever side stays clear of other nets.
+            set needed [expr {int(ceil(90000.0 / ($y2 - $y1) / 5)) * 5}]
+            if {$x2 - $x1 < $needed} {
+                set grow [expr {$needed - ($x2 - $x1)}]
+                set options [list [list $x1 [expr {$x2 + $grow}]] [list [expr {$x1 - $grow}] $x2]]
+                set placed 0
+                foreach option $options {
+                    lassign $option a b
+                    if {[clear $context $terminal_net $a $y1 $b $y2]} {set x1 $a; set x2 $b; set placed 1; break}
+                }
+                if {!$placed} {fail "pin $name has no room to reach the Metal1 minimum area"}
+            }
+            if {![clear $context $terminal_net $x1 $y1 $x2 $y2]} {fail "pin $name has no room to reach its pin column"}
+            set access [list $x1 $y1 $x2 $y2]
         }
         if {$x1 < 0 || $x2 > [dict get $context width]} {fail "pin $name falls outside the cell"}
-        if {![reachable $context $column $y1 $y2]} {
+        if {![reachable $context $column [lindex $access 1] [lindex $access 3]]} {
             fail "pin $name has no place for a Metal2 via clear of the cell's own Metal2"
         }
         add context m1 $x1 $y1 $x2 $y2 $terminal_net

@@ -22,9 +22,10 @@ foreach line $lines {
         FOREIGN {set line "  FOREIGN $macro 0 0 ;"}
         PIN {set pin [lindex $words 1]}
         USE {
-            # Rails run the whole width and join their neighbours', as the kit's do.
+            # Rails run the whole width and join their neighbours', and name the global
+            # supply nets that a block's netlist leaves out, as the kit's do.
             if {$pin in {VDD VSS}} {
-                lappend output $line "    SHAPE ABUTMENT ;"
+                lappend output $line "    SHAPE ABUTMENT ;" "    NETEXPR \"$pin $pin!\" ;"
                 continue
             }
         }

@@ -163,5 +163,5 @@ foreach folder {mag gds lef/magic} {file mkdir [file join $root build $folder]}
 cd [file join $root build mag]
 save $cell
 gds write [file join $root build gds $cell.gds]
-lef write [file join $root build lef magic $cell.lef] -hide
+lef write [file join $root build lef magic $cell.lef]
 quit -noprompt

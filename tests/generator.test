@@ -197,12 +197,12 @@ proc shapes_context {shapes} {
 }
 
 test reach-clear {a pin column with the cell's Metal2 0.21 um from the landing is reachable} -body {
-    # landing spans x 380..580 and y 1555..1845 for a via at 1700
-    layout::reachable [shapes_context {{m2 790 1000 2000 2000 n}}] 480 1570 1830
+    # the landing spans x 335..625
+    layout::reachable [shapes_context {{m2 835 1000 2000 2000 n}}] 480 1570 1830
 } -result 1
 
 test reach-past-limit {the same Metal2 5 nm closer blocks the pin} -body {
-    layout::reachable [shapes_context {{m2 785 1000 2000 2000 n}}] 480 1570 1830
+    layout::reachable [shapes_context {{m2 830 1000 2000 2000 n}}] 480 1570 1830
 } -result 0
 
 test reach-covered {a pin under the cell's own Metal2 is not reachable} -body {

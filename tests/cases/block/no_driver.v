@@ -1,0 +1,4 @@
+// A netlist with no three-state driver.
+module empty (a);
+  input a;
+endmodule

@@ -39,11 +39,15 @@ This kit has no sg13g2_tapcell and no endcap. Its cells tie their wells inside, 
 
 Devices sit in one NMOS row and one PMOS row on a 0.255 um half-pitch, with fingers of a stack sharing their contacted diffusion. The recipe names the order of the fingers, the poly bars and gate contacts, the track of each internal net and the device terminal of each pin. Internal nets run in Metal1 in the channel between the rows and at the edges of the device rows, where a crossing contact is shortened to clear them. A few nets of og_mux2_2 run in Metal2 over the device rows. The generator refuses a recipe whose nets would touch or crowd each other, a finger wider than its band (0.74 um NMOS, 1.12 um PMOS) and a pin with no Via1 site on its grid column clear of the cell's own Metal2.
 
+## Routed block
+
+`block/` holds an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that uses every built row cell: a four-bit bus with two og_einvn_2 drivers on each bit, sampled by kit flip-flops and steered by og_mux2_2. Its top is a structural netlist given to the flow as `SYNTH_NETLIST_FILES`, because Yosys refuses a net with several three-state drivers. Our cells are marked dont_touch before the floorplan, whose dead-logic removal would otherwise take all but one driver of each bus bit, and the flow's repair after global routing is left out, because the resizer stops on a net with several drivers. `tests/bus_drivers.test` checks on the routed database that every bus bit keeps all its drivers, and `make block-timing` writes `reports/block_timing.md` with the block timed at the three corners.
+
 ## Set-up
 
-The library needs `$PDK_ROOT` with ihp-sg13g2, Magic 8.3, xschem 3.4, netgen, ngspice 45, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE`, tclsh with tcltest, pytest, and `signoff`, the project's sign-off command.
+The library needs `$PDK_ROOT` with ihp-sg13g2, `$FLOW_HOME` with OpenROAD-flow-scripts, Magic 8.3, xschem 3.4, netgen, ngspice 45, OpenROAD and OpenSTA, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE`, tclsh with tcltest, pytest, and `signoff`, the project's sign-off command.
 
-    make          # netlists, layouts, LEF, extraction, characterisation and Verilog, under build/
+    make          # netlists, layouts, LEF, extraction, characterisation, Verilog and the routed block, under build/
     make test     # the Tcl and Python tests; the last line reads "N passed, N failed"
 
 `signoff run signoff/ogbus.toml` judges the library. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list. `.ci/run` installs what it needs, runs both commands and the whole sign-off, and prints `signoff/pending`.
