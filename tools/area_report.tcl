@@ -1,6 +1,7 @@
 # Run as: tclsh tools/area_report.tcl REPORT_JSON KIT_LEF OUTPUT
 package require json
 source [file join [file dirname [info script]] .. cells library.tcl]
+source [file join [file dirname [info script]] commit.tcl]
 
 lassign $argv report_file lef_file output
 foreach file [list $report_file $lef_file] {
@@ -23,7 +24,7 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-set commit [string trim [exec git describe --always --dirty --abbrev=7]]
+set commit [report_commit [file join [file dirname [info script]] ..]]
 set rows {}
 foreach cell [ogbus::built] {
     set key $cell.area_um2

@@ -1,4 +1,6 @@
 # Run as: tclsh tools/block_timing.tcl OUTPUT [CORNER ...]
+source [file join [file dirname [file normalize [info script]]] commit.tcl]
+
 namespace eval block_timing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable keys {setup_slack hold_slack setup_paths hold_paths}
@@ -43,7 +45,7 @@ proc block_timing::report {output corners} {
             [dict get $figures setup_slack] [dict get $figures hold_slack] \
             [expr {int([dict get $figures setup_paths])}] [expr {int([dict get $figures hold_paths])}]]
     }
-    set commit [string trim [exec git -C $root describe --always --dirty --abbrev=7]]
+    set commit [report_commit $root]
     set channel [open $output w]
     puts $channel "# Routed block timing
 

@@ -1,5 +1,7 @@
 # Run as: tclsh tools/kit_compare.tcl OURS_LIB REFERENCE_LIB KIT_LIB OUTPUT
 
+source [file join [file dirname [file normalize [info script]]] commit.tcl]
+
 namespace eval kit_compare {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable sources {ours reference kit}
@@ -455,7 +457,7 @@ proc kit_compare::report {paths} {
         set corner($name) [format %g [lindex $values 0]]
     }
 
-    if {[catch {exec git -C $root describe --always --dirty --abbrev=7} commit]} {
+    if {[catch {report_commit $root} commit]} {
         error "cannot name the commit: [lindex [split $commit \n] 0]"
     }
 
