@@ -80,7 +80,7 @@ First review
      - The CI budget did not add up on two cores.
      - high
      - A budget in CPU-minutes, one session per arc deck, screened Qcrit searches, the full driver sweep outside CI.
-     - ``.ci/run`` prints each step's wall time and the number of ngspice runs. ``taskset -c 0,1 .ci/run`` at commit 09a2d52 took 503 s with two cells, 444 s of them for 56 characterisation runs, so the full library is not shown to fit yet.
+     - ``.ci/run`` prints each step's wall time and the number of ngspice runs. ``taskset -c 0,1 .ci/run`` at commit 4913ec6 took 587 s with two cells and the routed block, 418 s of them for 56 characterisation runs and 95 s for the block, so the full library is not shown to fit yet.
      - open (``study:ci_two_cores``)
    * - B2
      - On the kit's load grid an HBT sized at 1 pF carries about 1.8 times its rated current.
