@@ -253,13 +253,11 @@ proc char::disable_deck {cell corner arc grid} {
 # Leakage in every input state, and each input's capacitance as charge over swing
 # on a quick edge, in every side state, with the lightest load on the output
 proc char::static_deck {cell corner grid} {
-    variable quick
     variable options
     lassign $grid slews loads
     set vdd [dict get $corner vdd]
     set out [output_pin $cell]
     set inputs [input_pins $cell]
-    set ramp [expr {$quick * 1e-9 / (0.8 - 0.2)}]
     set lines [header $cell $corner "leakage and input capacitance"]
     foreach pin $inputs {lappend lines "v$pin $pin 0 pwl(0 0 1 0)"}
     lappend lines "cload $out 0 [expr {[lindex $loads 0] * 1e-12}]" ".option $options" ".control"
@@ -277,7 +275,7 @@ proc char::static_deck {cell corner grid} {
                 set volts [level $corner $value]
                 lappend lines "alter @v$other\[pwl\] = \[ 0 $volts 1 $volts \]"
             }
-            lappend lines "alter @v$pin\[pwl\] = \[ 0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0 \]" \
+            lappend lines "alter @v$pin\[pwl\] = \[ [sweep_points $vdd] \]" \
                 {*}[sweep_lines v$pin $vdd capacitance_${pin}_[arcs::label $side]]
         }
         lappend lines "alter @v$pin\[pwl\] = \[ 0 0 1 0 \]"
@@ -289,15 +287,13 @@ proc char::static_deck {cell corner grid} {
 # Capacitance of a disabled three-state output, in each state of the other inputs
 # that turns it off: a source sweeps the output over the rails and the charge is read.
 proc char::offcap_deck {cell corner} {
-    variable quick
     variable options
     set vdd [dict get $corner vdd]
     set out [output_pin $cell]
     set inputs [input_pins $cell]
-    set ramp [expr {$quick * 1e-9 / (0.8 - 0.2)}]
     set lines [header $cell $corner "disabled output capacitance"]
     foreach pin $inputs {lappend lines "v$pin $pin 0 0"}
-    lappend lines "vout $out 0 pwl(0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0)"
+    lappend lines "vout $out 0 pwl([sweep_points $vdd])"
     lappend lines ".option $options" ".control"
     foreach state [arcs::states $inputs] {
         if {[arcs::output [ogbus::field $cell function] [ogbus::field $cell three_state] $state] ne "z"} continue
@@ -306,6 +302,13 @@ proc char::offcap_deck {cell corner} {
     }
     lappend lines "echo result done" "quit" ".endc" ".end"
     return [join $lines \n]
+}
+
+# A quick rise at 0.2 ns and fall at 3 ns, as PWL points
+proc char::sweep_points {vdd} {
+    variable quick
+    set ramp [expr {$quick * 1e-9 / (0.8 - 0.2)}]
+    return "0 0 0.2e-9 0 [expr {0.2e-9 + $ramp}] $vdd 3e-9 $vdd [expr {3e-9 + $ramp}] 0"
 }
 
 # Charge over swing of SOURCE for the rising and falling sweep of a 6 ns run
