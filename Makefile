@@ -5,7 +5,8 @@ REFERENCES := $(shell tclsh tools/cells.tcl references)
 BENCH_CELLS := sg13g2_dfrbpq_1 sg13g2_dllrq_1 sg13g2_inv_2
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRIVERS := og_bsdrv_n
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(DRIVERS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCES:%=build/extracted/%.spice) $(BENCH_CELLS:%=build/extracted/%.spice)
@@ -18,7 +19,7 @@ GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cell
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: build/tech/template.tcl layouts extracted liberty verilog block
+all: build/tech/template.tcl netlists layouts extracted liberty verilog block
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS) $(LEFS)
