@@ -326,6 +326,35 @@ proc stress {directory} {
     puts [format "ic_peak_ma_per_emitter = %.4f" [tcl::mathfunc::max {*}$current]]
 }
 
+# Highest rate of a search whose swing holds at every rate up to it. The
+# phase names are PHASE.RATE, with the rate in MHz.
+proc fmax {directory minimum} {
+    lassign [read_levels [read_file [file join $directory run.log]]] supply phases
+    set rates {}
+    dict for {name entry} $phases {
+        if {![regexp {^([^.]+)\.(\d+)$} $name -> phase rate]} {
+            fail "phase $name has no rate"
+        }
+        dict lappend rates $rate $phase $entry
+    }
+    set best {}
+    foreach rate [lsort -integer [dict keys $rates]] {
+        lassign [swing $supply [dict get $rates $rate]] percent phase
+        puts [format "rate %d MHz swing %.2f %% (phase %s)" $rate $percent $phase]
+        if {$percent < $minimum} {
+            break
+        }
+        set best $rate
+    }
+    if {$best eq ""} {
+        fail "swing under $minimum % at the lowest rate"
+    }
+    if {$best == [lindex [lsort -integer [dict keys $rates]] end]} {
+        puts "swing holds at every rate searched, so the figure is a lower bound"
+    }
+    puts "fmax_mhz = $best"
+}
+
 # MAIN
 if {[info script] eq $argv0} {
     if {[llength $argv] < 1} {
@@ -338,6 +367,7 @@ if {[info script] eq $argv0} {
     switch -- [lindex $argv 0] {
         levels { levels $directory }
         stress { stress $directory }
+        fmax { fmax $directory 90.0 }
         default { fail "unknown mode [lindex $argv 0]" }
     }
 }
