@@ -15,8 +15,9 @@ proc read_file {path} {
     return $text
 }
 
+# Inf and NaN pass "string is double", so they are refused here.
 proc number {text what} {
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text] || [catch {expr {abs(double($text)) < Inf}} finite] || !$finite} {
         fail "$what is not a number: '$text'"
     }
     return [expr {double($text)}]
