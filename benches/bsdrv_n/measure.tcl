@@ -264,8 +264,8 @@ proc stress {directory} {
     set length [llength [dict get $waves time]]
     dict set waves 0 [lrepeat $length 0.0]
 
-    set lv 0.0
-    set hv 0.0
+    set lv {}
+    set hv {}
     set reverse {}
     set collector {}
     set current {}
@@ -288,9 +288,9 @@ proc stress {directory} {
                 set most [tcl::mathfunc::max {*}[dict values $row]]
                 set class [expr {[string match -nocase sg13_lv_* $kind] ? "lv" : "hv"}]
                 if {$class eq "lv"} {
-                    set lv [expr {max($lv, $most)}]
+                    lappend lv $most
                 } else {
-                    set hv [expr {max($hv, $most)}]
+                    lappend hv $most
                 }
                 puts [format "device %s %s vgs %.4f vgd %.4f vds %.4f vbs %.4f vbd %.4f vbg %.4f" $name $class \
                     {*}[dict values $row]]
@@ -319,9 +319,11 @@ proc stress {directory} {
         }
     }
     if {![llength $collector]} { fail "no npn13G2 in $cell" }
+    if {![llength $lv]} { fail "no sg13_lv MOS in $cell" }
+    if {![llength $hv]} { fail "no sg13_hv MOS in $cell" }
 
-    puts [format "lv_stress_v = %.4f" $lv]
-    puts [format "hv_stress_v = %.4f" $hv]
+    puts [format "lv_stress_v = %.4f" [tcl::mathfunc::max {*}$lv]]
+    puts [format "hv_stress_v = %.4f" [tcl::mathfunc::max {*}$hv]]
     puts [format "veb_reverse_v = %.4f" [tcl::mathfunc::max {*}$reverse]]
     puts [format "vce_max_v = %.4f" [tcl::mathfunc::max {*}$collector]]
     puts [format "ic_peak_ma_per_emitter = %.4f" [tcl::mathfunc::max {*}$current]]
