@@ -397,6 +397,49 @@ test stress-no-xdut {a run deck without an xdut line fails} -body {
 
 file delete -force $bsdrv_test::scratch
 
+# FMAX
+
+proc bsdrv_test::fmax {lines} {
+    set folder [folder]
+    write [file join $folder run.log] [join $lines \n]\n
+    return [measure fmax $folder]
+}
+
+# Four phases at RATE, the least at SHARE of the 1.2 V supply in a high phase.
+proc bsdrv_test::rate {rate share} {
+    set high [format %.6g [expr {1.2 * $share}]]
+    return [list "phase p2.$rate high 1.2" "phase e2.$rate low 0" "phase p3.$rate high $high" "phase e3.$rate high 1.2"]
+}
+
+test fmax-inside {the highest rate at 90.01 % and the next at 89.99 %} -body {
+    bsdrv_test::fmax [concat {{supply 1.2}} [bsdrv_test::rate 200 0.99] [bsdrv_test::rate 300 0.9001] [bsdrv_test::rate 400 0.8999]]
+} -result {{rate 200 MHz swing 99.00 % (phase p3)} {rate 300 MHz swing 90.01 % (phase p3)} {rate 400 MHz swing 89.99 % (phase p3)} {fmax_mhz = 300}}
+
+test fmax-descending {rates listed from the highest down} -body {
+    bsdrv_test::fmax [concat {{supply 1.2}} [bsdrv_test::rate 400 0.8999] [bsdrv_test::rate 300 0.9001] [bsdrv_test::rate 200 0.99]]
+} -result {{rate 200 MHz swing 99.00 % (phase p3)} {rate 300 MHz swing 90.01 % (phase p3)} {rate 400 MHz swing 89.99 % (phase p3)} {fmax_mhz = 300}}
+
+test fmax-gap {a failing rate under a passing one ends the search} -body {
+    lindex [bsdrv_test::fmax [concat {{supply 1.2}} [bsdrv_test::rate 200 0.99] [bsdrv_test::rate 300 0.85] [bsdrv_test::rate 400 0.95]]] end
+} -result {fmax_mhz = 200}
+
+test fmax-all-pass {every rate passing gives the highest as a lower bound} -body {
+    lrange [bsdrv_test::fmax [concat {{supply 1.2}} [bsdrv_test::rate 200 0.99] [bsdrv_test::rate 300 0.95]]] end-1 end
+} -result {{swing holds at every rate searched, so the figure is a lower bound} {fmax_mhz = 300}}
+
+test fmax-lowest-fails {a swing under 90 % at the lowest rate fails} -body {
+    bsdrv_test::fmax [concat {{supply 1.2}} [bsdrv_test::rate 200 0.85] [bsdrv_test::rate 300 0.95]]
+} -returnCodes error -result {exit 1: rate 200 MHz swing 85.00 % (phase p3)
+measure.tcl: swing under 90.0 % at the lowest rate}
+
+test fmax-no-rate {a phase name without its rate fails} -body {
+    bsdrv_test::fmax {{supply 1.2} {phase p2 high 1.2} {phase e2.200 low 0}}
+} -returnCodes error -result {exit 1: measure.tcl: phase p2 has no rate}
+
+test fmax-garbled {a rate's phase value that is not a number fails} -body {
+    bsdrv_test::fmax {{supply 1.2} {phase p2.200 high 1.2} {phase e2.200 low 0.0x}}
+} -returnCodes error -result {exit 1: measure.tcl: phase e2.200 is not a number: '0.0x'}
+
 # Only a direct run exits, because tests/all.tcl sources every file into one interpreter.
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

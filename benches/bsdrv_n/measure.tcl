@@ -363,7 +363,13 @@ if {[info script] eq $argv0} {
     if {[llength $argv] < 1} {
         fail "usage: measure.tcl levels|stress|fmax \[DIRECTORY\]"
     }
-    set directory [expr {[llength $argv] > 1 ? [lindex $argv 1] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+    if {[llength $argv] > 1} {
+        set directory [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set directory $env(SIGNOFF_DIR)
+    } else {
+        set directory ""
+    }
     if {$directory eq ""} {
         fail "no run folder: give one or set SIGNOFF_DIR"
     }
