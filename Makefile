@@ -15,7 +15,8 @@ LIBS := $(CORNERS:%=build/lib/ogbus_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
-.PHONY: all netlists layouts extracted characterise liberty verilog block block-timing views reports kit-compare test clean
+.PHONY: all netlists layouts extracted characterise liberty verilog block block-timing views reports kit-compare \
+	bsdrv-picture test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -120,6 +121,11 @@ reports:
 kit-compare: build/lib/ogbus_typ_1p20V_25C.lib build/lib/reference_typ_1p20V_25C.lib
 	tclsh tools/kit_compare.tcl $^ \
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib reports/kit_compare.md
+
+# BOOTSTRAPPED DRIVER ON ITS SCHEMATIC
+
+bsdrv-picture: build/xschem/og_bsdrv_n.spice
+	gen/picture.sh og_bsdrv_n doc/og_bsdrv_n_schematic.svg
 
 # The tests read the extracted netlists, the Liberty and Verilog views and the routed block.
 test: all
