@@ -1,0 +1,5 @@
+* run at tt, 1.32 V, 25 C
+.param vdd=1.32
+.param cload=0.2p
+.include cells.spice
+.end
