@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
 .PHONY: all netlists layouts extracted characterise liberty verilog block block-timing views reports kit-compare \
-	bsdrv-picture test clean
+	bsdrv-schematic bsdrv-terminals bsdrv-picture test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -123,6 +123,22 @@ kit-compare: build/lib/ogbus_typ_1p20V_25C.lib build/lib/reference_typ_1p20V_25C
 		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib reports/kit_compare.md
 
 # BOOTSTRAPPED DRIVER ON ITS SCHEMATIC
+
+# Every bench of signoff/ogbus.toml whose name starts with bsdrv_n, one after another.
+bsdrv-schematic: build/xschem/og_bsdrv_n.spice
+	@mkdir -p build/bsdrv
+	@benches=$$(awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {gsub(/^name *= *"|".*$$/, ""); if (/^bsdrv_n/) print}' \
+		signoff/ogbus.toml); \
+	[ -n "$$benches" ] || { echo "no bsdrv_n bench in signoff/ogbus.toml" >&2; exit 1; }; \
+	for bench in $$benches; do \
+		echo "signoff sim signoff/ogbus.toml $$bench --schematic -j 2"; \
+		signoff sim signoff/ogbus.toml $$bench --schematic -j 2 > build/bsdrv/$$bench.log 2>&1 \
+			|| { tail -n 20 build/bsdrv/$$bench.log; exit 1; }; \
+		grep '^row ' build/bsdrv/$$bench.log; \
+	done
+
+bsdrv-terminals: build/xschem/og_bsdrv_n.spice
+	tclsh tools/bsdrv_terminals.tcl reports/bsdrv_terminals.md
 
 bsdrv-picture: build/xschem/og_bsdrv_n.spice
 	gen/picture.sh og_bsdrv_n doc/og_bsdrv_n_schematic.svg
