@@ -125,17 +125,19 @@ kit-compare: build/lib/ogbus_typ_1p20V_25C.lib build/lib/reference_typ_1p20V_25C
 # BOOTSTRAPPED DRIVER ON ITS SCHEMATIC
 
 # Every bench of signoff/ogbus.toml whose name starts with bsdrv_n, one after another.
+# A failed bench does not stop the others, so that one run prints every row.
 bsdrv-schematic: build/xschem/og_bsdrv_n.spice
 	@mkdir -p build/bsdrv
 	@benches=$$(awk '/^\[/ {bench = ($$0 == "[[bench]]")} bench && /^name *=/ {gsub(/^name *= *"|".*$$/, ""); if (/^bsdrv_n/) print}' \
 		signoff/ogbus.toml); \
 	[ -n "$$benches" ] || { echo "no bsdrv_n bench in signoff/ogbus.toml" >&2; exit 1; }; \
+	failed=; \
 	for bench in $$benches; do \
 		echo "signoff sim signoff/ogbus.toml $$bench --schematic -j 2"; \
-		signoff sim signoff/ogbus.toml $$bench --schematic -j 2 > build/bsdrv/$$bench.log 2>&1 \
-			|| { tail -n 20 build/bsdrv/$$bench.log; exit 1; }; \
-		grep '^row ' build/bsdrv/$$bench.log; \
-	done
+		signoff sim signoff/ogbus.toml $$bench --schematic -j 2 > build/bsdrv/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		grep '^row ' build/bsdrv/$$bench.log || tail -n 20 build/bsdrv/$$bench.log; \
+	done; \
+	[ -z "$$failed" ] || { echo "failed:$$failed (logs in build/bsdrv/)" >&2; exit 1; }
 
 bsdrv-terminals: build/xschem/og_bsdrv_n.spice
 	tclsh tools/bsdrv_terminals.tcl reports/bsdrv_terminals.md
