@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cells/library.tcl
 
 .PHONY: all netlists layouts extracted characterise liberty verilog block block-timing views reports kit-compare \
-	bsdrv-schematic bsdrv-terminals bsdrv-picture test clean
+	bsdrv-schematic bsdrv-terminals bsdrv-vbe bsdrv-picture test clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -141,6 +141,9 @@ bsdrv-schematic: build/xschem/og_bsdrv_n.spice
 
 bsdrv-terminals: build/xschem/og_bsdrv_n.spice
 	tclsh tools/bsdrv_terminals.tcl reports/bsdrv_terminals.md
+
+bsdrv-vbe: build/xschem/og_bsdrv_n.spice
+	tclsh tools/bsdrv_vbe.tcl
 
 bsdrv-picture: build/xschem/og_bsdrv_n.spice
 	gen/picture.sh og_bsdrv_n doc/og_bsdrv_n_schematic.svg
