@@ -68,3 +68,5 @@ Either command may come first, because `make test` first builds everything its t
 `signoff run signoff/ogbus.toml` judges the library. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on the pending list. `.ci/run` installs what it needs, runs both commands and the whole sign-off, and prints `signoff/pending`.
 
 `make views` copies the built LEF, Liberty, Verilog and template over the committed ones after a deliberate change. `make kit-compare` characterises the kit counterparts and writes `reports/kit_compare.md`, `make reports` writes `reports/area.md` after a whole sign-off run, and `make block-timing` writes `reports/block_timing.md`. The build and CI leave the kit counterparts out.
+
+For og_bsdrv_n (see `doc/bsdrv.md`), `make bsdrv-schematic` runs every bench of the driver on its schematic, one after another, `make bsdrv-terminals` writes the terminal voltages of its devices at each corner to `reports/bsdrv_terminals.md`, `make bsdrv-vbe` prints the VBE of its pull-up HBT at each corner, and `make bsdrv-picture` draws `doc/og_bsdrv_n_schematic.svg` from the schematic.
