@@ -184,7 +184,7 @@ proc bsdrv_terminals::corner {base corner loads devices} {
 }
 
 # TABLE
-proc bsdrv_terminals::cell {value limit} {
+proc bsdrv_terminals::figure {value limit} {
     set text [format %.3f $value]
     if {$limit ne "" && $value > $limit} {append text " over"}
     return $text
@@ -232,7 +232,7 @@ proc bsdrv_terminals::table {devices corners loads results supply commit} {
         set row "| $name | [string toupper $class] | $limit |"
         foreach corner $corners {
             foreach key {vgs vgd vds} {
-                append row " [cell [dict get $results $corner $name $key] $limit] |"
+                append row " [figure [dict get $results $corner $name $key] $limit] |"
             }
         }
         lappend mos $row
@@ -245,7 +245,7 @@ proc bsdrv_terminals::table {devices corners loads results supply commit} {
         foreach {key label limit} [list vce VCE [dict get $limits vce] veb_reverse "reverse VEB" [dict get $limits veb]] {
             set row "| $name | $label | $limit |"
             foreach corner $corners {
-                append row " [cell [dict get $results $corner $name $key] $limit] |"
+                append row " [figure [dict get $results $corner $name $key] $limit] |"
             }
             lappend hbt $row
         }
