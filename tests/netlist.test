@@ -67,6 +67,48 @@ test netlist-unknown-symbol "a schematic with an unknown symbol fails" -setup {
     file delete -force $tree
 } -result {1 1 0}
 
+# COPY OF A SCHEMATIC
+proc netlist_test::run_copy {tree arguments} {
+    set status [catch {exec env HOME=$tree/home $tree/gen/netlist.sh {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+proc netlist_test::copy_tree {root} {
+    set tree [copy $root og_bsdrv_n]
+    file mkdir $tree/home $tree/case
+    file copy $root/tests/cases/og_bsdrv_n_floating_plate/og_bsdrv_n.sch $tree/case
+    return $tree
+}
+
+test netlist-copy "a copy of a schematic netlists into its own folder and leaves build/xschem alone" -setup {
+    set tree [netlist_test::copy_tree $root]
+} -body {
+    lassign [netlist_test::run_copy $tree [list og_bsdrv_n $tree/case/og_bsdrv_n.sch $tree/out]] status output
+    set lines [split [netlist_test::read_text $tree/out/og_bsdrv_n.spice] \n]
+    list $status [lsearch -inline -glob $lines {XCBOOT *}] [file exists $tree/build/xschem/og_bsdrv_n.spice]
+} -cleanup {
+    file delete -force $tree
+} -result {0 {XCBOOT plate pa cap_cmim w=16e-6 l=16e-6 m=1} 0}
+
+test netlist-copy-name "a copy whose file is not named after the cell fails" -setup {
+    set tree [netlist_test::copy_tree $root]
+    file rename $tree/case/og_bsdrv_n.sch $tree/case/floating.sch
+} -body {
+    lassign [netlist_test::run_copy $tree [list og_bsdrv_n $tree/case/floating.sch $tree/out]] status output
+    list $status [string match "*is not named og_bsdrv_n.sch*" $output] [file exists $tree/out/og_bsdrv_n.spice]
+} -cleanup {
+    file delete -force $tree
+} -result {1 1 0}
+
+test netlist-copy-no-folder "a copy given without its folder fails" -setup {
+    set tree [netlist_test::copy_tree $root]
+} -body {
+    lassign [netlist_test::run_copy $tree [list og_bsdrv_n $tree/case/og_bsdrv_n.sch]] status output
+    list $status [string match "usage: *" $output]
+} -cleanup {
+    file delete -force $tree
+} -result {1 1}
+
 # Only a direct run exits, because tests/all.tcl sources every file into one interpreter.
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
