@@ -337,7 +337,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=MPP
 l=0.13u
-w=16u
+w=24u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -345,7 +345,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 0 {name=MNP
 l=0.13u
-w=8u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -369,8 +369,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=CBOOT
 model=cap_cmim
-w=16e-6
-l=16e-6
+w=25e-6
+l=25e-6
 m=1
 spiceprefix=X
 }
