@@ -19,7 +19,7 @@ The clock is buffered to ckb and ck. Three more inverters (d1, d2, pa) delay it 
 
 During evaluate (ck high), pa is low and XMHC, whose gate g is low, charges na to VDD. XMHRN (gate ck) and XMHRP (gate g) tie the pull-up base nb to Y, so XQU has no base drive. If A = 1, nd = NAND(ck, A) falls and the NOR of nd and yb raises n2, the base of XQD, which pulls Y down. Once Y is low, yb = !Y rises and the NOR pulls n2 back to VSS, so XQD stops conducting.
 
-When CLK falls, ck falls first. g rises to na through XMHGP, which turns XMHC off, and XMHRN and XMHRP open. Three inverter delays later pa rises, the capacitor lifts na above VDD, and XMHU (gate pab) joins na to nb. XQU then pulls Y up with its base at about VDD + 0.6 to 0.9 V, so Y reaches VDD instead of stopping a VBE below it.
+When CLK falls, ck falls first. g rises to na through XMHGP, which turns XMHC off, and XMHRN and XMHRP open. Three inverter delays later pa rises, the capacitor lifts na above VDD, and XMHU (gate pab) joins na to nb. XQU then pulls Y up with its base at about VDD + 0.7 to 0.9 V (boost_v from `make bsdrv-schematic` at commit b6f5838), so Y reaches VDD instead of stopping a VBE below it.
 
 A static CMOS NAND of ck and A (XMPK1, XMPK2, XMNK1, XMNK2) drives Y in parallel through both phases. The HBTs give the edges and the NAND holds the level, so Y keeps its value through a stopped clock.
 
@@ -38,11 +38,11 @@ As we read it, the published circuit works as follows:
 
 - Base discharge to Y. The text does not say where M6 discharges the base of Q1. A base pulled to VSS would put the whole of Y (up to 1.32 V) in reverse across the base-emitter junction of XQU while A = 0 holds Y high, over the 1.0 V BVEBO limit (process specification, section 3.1). XMHRN and XMHRP tie nb to Y instead, so VBE of XQU is zero through evaluate.
 - Bottom plate on a delayed clock. The paper adds the voltage of Cboot to the output, which reads as a capacitor between the output and the base. We drive the bottom plate from pa, so the base is lifted by the clock edge itself, however far Y has risen. The delay pair d1, d2 holds pa back until g has turned XMHC off and the base-discharge switches have opened.
-- HV devices on boosted nodes. na, nb and g rise to about 2.1 to 2.4 V at 1.32 V, over the 1.65 V limit of the LV devices (process specification, section 2.1). Every device with a terminal on na, nb or g is sg13_hv (3.3 V, sections 2.4 and 2.5), at L = 0.5 um (PMOS) and 0.6 um (NMOS). Their n-wells are on na, the highest node, because a well on VDD would be forward-biased by a source or drain at na.
+- HV devices on boosted nodes. na, nb and g rise to about 2.1 to 2.5 V at 1.32 V (`make bsdrv-terminals` at commit c3b96df), over the 1.65 V limit of the LV devices (process specification, section 2.1). Every device with a terminal on na, nb or g is sg13_hv (3.3 V, sections 2.4 and 2.5), at L = 0.5 um (PMOS) and 0.6 um (NMOS). Their n-wells are on na, the highest node, because a well on VDD would be forward-biased by a source or drain at na.
 - Gate g supplied from na. XMHC joins VDD to na. With its gate at VDD it would turn on once na rose a threshold above VDD and bleed the boost away. Its gate comes from the inverter XMHGP, XMHGN, whose supply is na, so g follows na through precharge.
 - Static NAND holding Y. The paper holds the low output with M9 and M10. Our NAND drives both levels through both phases, so a stopped clock (the bsdrv_n_stop_swing row, 90 % of VDD after 10 us) never leaves Y floating.
 - Pull-down base gated by !Y. n2 is driven from nd through a NOR with yb. Once Y has fallen, XMNE pulls n2 to VSS, in the role of the paper's M10 and M11, so XQD draws no base current while Y is low.
-- Two HBTs of Nx = 10. Each npn13G2 has ten 0.07 x 0.9 um emitters, so the peak pull-up current at 1 pF (20 mA at the fast corner) stays at 2.0 mA per emitter, under the 3.5 mA limit (section 3.1).
+- Two HBTs of Nx = 10. Each npn13G2 has ten 0.07 x 0.9 um emitters, so the peak pull-up current at 1 pF stays under the 3.5 mA limit per emitter (section 3.1). At the fast corner it is 25.4 mA, or 2.54 mA per emitter, in one precharge from the start levels that the VBE bench sets (`make bsdrv-vbe` at commit c3b96df), and at most 2.42 mA per emitter over the clock runs of the stress bench (the bsdrv_n_ic_per_emitter row, `make bsdrv-schematic` at commit b6f5838).
 
 ## Devices
 
@@ -54,9 +54,9 @@ Names are those of the netlist (`gen/netlist.sh og_bsdrv_n`). LV devices are sg1
 | XMPC2, XMNC2 | LV PMOS, NMOS | 6/0.13, 3/0.13 (2 fingers each) | ckb to ck |
 | XMPD1, XMND1 | LV PMOS, NMOS | 1/0.13, 0.5/0.13 | ck to d1, delay |
 | XMPD2, XMND2 | LV PMOS, NMOS | 3/0.13, 1.5/0.13 | d1 to d2, delay |
-| XMPP, XMNP | LV PMOS, NMOS | 16/0.13 (4 fingers), 8/0.13 (2 fingers) | d2 to pa, drives the bottom plate |
+| XMPP, XMNP | LV PMOS, NMOS | 24/0.13 (4 fingers), 12/0.13 (2 fingers) | d2 to pa, drives the bottom plate |
 | XMPB, XMNB | LV PMOS, NMOS | 4/0.13, 2/0.13 | pa to pab |
-| XCBOOT | cap_cmim | 16 x 16 um (about 0.39 pF) | bootstrap capacitor, na over pa |
+| XCBOOT | cap_cmim | 25 x 25 um (about 0.94 pF) | bootstrap capacitor, na over pa |
 | XMHC | HV PMOS | 8/0.5 | recharges na to VDD in evaluate, gate g |
 | XMHGP, XMHGN | HV PMOS, NMOS | 4/0.5, 4/0.6 | ck to g, supplied from na |
 | XMHU | HV PMOS | 10/0.5 | joins na to nb in precharge, gate pab |
@@ -74,15 +74,15 @@ The capacitance of XCBOOT is the kit symbol's estimate from its area and perimet
 
 The supply is 1.2 V, with corners at 1.08 V (slow, 125 C) and 1.32 V (fast, -40 C). An emitter follower whose base can rise only to VDD stops near VDD - VBE, because its collector current, and with it the charging of the load, dies away as VBE falls. On this supply VBE takes most of VDD.
 
-`benches/bsdrv_n/vbe.sp` measures the peak collector current of XQU when one precharge charges 1 pF, and then VBE of a lone npn13G2 of the same size (collector at VDD, emitter at VDD/2) at that current and at 1 % of it. `make bsdrv-vbe` (`tools/bsdrv_vbe.tcl`) runs it at each corner with the model sections that signoff loads at that corner. It printed at commit a8dfe9a:
+`benches/bsdrv_n/vbe.sp` measures the peak collector current of XQU when one precharge charges 1 pF, and then VBE of a lone npn13G2 of the same size (collector at VDD, emitter at VDD/2) at that current and at 1 % of it. `make bsdrv-vbe` (`tools/bsdrv_vbe.tcl`) runs it at each corner with the model sections that signoff loads at that corner. It printed at commit c3b96df:
 
 | Corner | VDD (V) | Peak IC (mA) | Per emitter (mA) | VBE at peak (V) | VBE at 1 % of peak (V) | VDD - VBE at peak (V) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 11.1 | 1.11 | 1.012 | 0.761 | 0.188 |
-| slow_1p08V_125C | 1.08 | 5.6 | 0.56 | 0.952 | 0.699 | 0.128 |
-| fast_1p32V_m40C | 1.32 | 20.1 | 2.01 | 1.044 | 0.826 | 0.276 |
+| typ_1p20V_25C | 1.20 | 14.4 | 1.44 | 1.033 | 0.754 | 0.167 |
+| slow_1p08V_125C | 1.08 | 7.4 | 0.74 | 0.972 | 0.695 | 0.108 |
+| fast_1p32V_m40C | 1.32 | 25.4 | 2.54 | 1.064 | 0.811 | 0.256 |
 
-VBE at the peak current is 0.95 to 1.04 V, so an unboosted follower could carry that current only while Y was below 0.13 to 0.28 V. Even at 1 % of the peak, VBE is 0.70 to 0.83 V, which would leave Y near 0.38 V at the slow corner, 0.44 V at the typical one and 0.49 V at the fast one, under 40 % of VDD. The boost lifts nb to at least VDD + 0.63 V (the bsdrv_n_boost row below), about VBE at 1 % of the peak, so XQU keeps charging Y until it is close to VDD. The swing row gives at least 99.49 % at every corner and load.
+VBE at the peak current is 0.97 to 1.06 V, so an unboosted follower could carry that current only while Y was below 0.11 to 0.26 V. Even at 1 % of the peak, VBE is 0.70 to 0.81 V, which would leave Y near 0.39 V at the slow corner, 0.45 V at the typical one and 0.51 V at the fast one, under 40 % of VDD. The boost lifts nb by at least 0.72 V at the slow corner, 0.85 V at the typical one and 0.93 V at the fast one (boost_v from `make bsdrv-schematic` at commit b6f5838). Each is above VBE at 1 % of the peak at its corner, so XQU keeps charging Y until it is close to VDD. The swing row gives at least 99.47 % at every corner and load.
 
 ## Hand check of the boost
 
@@ -128,71 +128,82 @@ Command: `tclsh tests/bsdrv_handcheck.test` at commit ae73f46. It runs `signoff 
 
 ## Terminal voltages
 
-`make bsdrv-terminals` (`tools/bsdrv_terminals.tcl`) runs the bsdrv_n_stress bench on the schematic at each corner in turn and keeps, for every device, the largest figure over both loads from the bench's post.log lines. The bench (`benches/bsdrv_n/stop.sp`) runs at 1.32 V at every corner, with four 10 us clock stops and their restarts. The tables below are those of `reports/bsdrv_terminals.md`, which it wrote at commit 0c5c94d. The netlist of og_bsdrv_n has not changed since.
+`make bsdrv-terminals` (`tools/bsdrv_terminals.tcl`) runs the bsdrv_n_stress bench on the schematic at each corner in turn and keeps, for every device, the largest figure over both loads from the bench's post.log lines. The bench (`benches/bsdrv_n/stop.sp`) runs at 1.32 V at every corner, with four 10 us clock stops and their restarts. The tables below are those of `reports/bsdrv_terminals.md`, which it wrote at commit c3b96df.
 
 | Device | Class | Limit (V) | VGS typ | VGD typ | VDS typ | VGS slow | VGD slow | VDS slow | VGS fast | VGD fast | VDS fast |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| XMPC1 | LV | 1.65 | 1.362 | 1.375 | 1.337 | 1.361 | 1.374 | 1.324 | 1.359 | 1.372 | 1.355 |
-| XMNC1 | LV | 1.65 | 1.376 | 1.375 | 1.373 | 1.377 | 1.374 | 1.335 | 1.374 | 1.372 | 1.377 |
-| XMPC2 | LV | 1.65 | 1.337 | 1.371 | 1.333 | 1.324 | 1.334 | 1.337 | 1.355 | 1.375 | 1.338 |
-| XMNC2 | LV | 1.65 | 1.373 | 1.371 | 1.333 | 1.335 | 1.334 | 1.349 | 1.377 | 1.375 | 1.338 |
-| XMPD1 | LV | 1.65 | 1.333 | 1.333 | 1.341 | 1.337 | 1.347 | 1.333 | 1.338 | 1.337 | 1.339 |
-| XMND1 | LV | 1.65 | 1.333 | 1.333 | 1.354 | 1.349 | 1.347 | 1.343 | 1.338 | 1.337 | 1.353 |
-| XMPD2 | LV | 1.65 | 1.341 | 1.350 | 1.343 | 1.333 | 1.339 | 1.341 | 1.339 | 1.348 | 1.342 |
-| XMND2 | LV | 1.65 | 1.354 | 1.350 | 1.352 | 1.343 | 1.339 | 1.350 | 1.353 | 1.348 | 1.353 |
-| XMPP | LV | 1.65 | 1.343 | 1.354 | 1.336 | 1.341 | 1.352 | 1.335 | 1.342 | 1.356 | 1.343 |
-| XMNP | LV | 1.65 | 1.352 | 1.354 | 1.339 | 1.350 | 1.352 | 1.337 | 1.353 | 1.356 | 1.338 |
-| XMPB | LV | 1.65 | 1.336 | 1.333 | 1.515 | 1.335 | 1.333 | 1.479 | 1.343 | 1.340 | 1.510 |
-| XMNB | LV | 1.65 | 1.339 | 1.333 | 1.494 | 1.337 | 1.333 | 1.496 | 1.338 | 1.340 | 1.484 |
-| XMHC | HV | 3.3 | 1.523 | 1.560 | 1.030 | 1.514 | 1.523 | 1.046 | 1.527 | 1.617 | 1.028 |
-| XMHGP | HV | 3.3 | 2.338 | 2.238 | 1.560 | 2.341 | 2.217 | 1.523 | 2.332 | 2.247 | 1.617 |
-| XMHGN | HV | 3.3 | 1.333 | 2.238 | 2.342 | 1.349 | 2.217 | 2.243 | 1.338 | 2.247 | 2.399 |
-| XMHU | HV | 3.3 | 2.275 | 2.180 | 2.388 | 2.282 | 2.097 | 2.353 | 2.251 | 2.220 | 2.397 |
-| XMHRP | HV | 3.3 | 1.508 | 1.743 | 0.922 | 1.444 | 1.722 | 0.830 | 1.549 | 1.686 | 0.966 |
-| XMHRN | HV | 3.3 | 1.338 | 2.180 | 0.922 | 1.345 | 2.098 | 0.830 | 1.338 | 2.221 | 0.966 |
-| XMPN1 | LV | 1.65 | 1.333 | 1.340 | 1.334 | 1.337 | 1.348 | 1.339 | 1.338 | 1.347 | 1.338 |
-| XMNN1 | LV | 1.65 | 1.334 | 1.363 | 1.518 | 1.337 | 1.360 | 1.478 | 1.341 | 1.363 | 1.520 |
-| XMPN2 | LV | 1.65 | 1.354 | 1.363 | 1.334 | 1.355 | 1.360 | 1.339 | 1.353 | 1.363 | 1.338 |
-| XMNN2 | LV | 1.65 | 1.333 | 1.333 | 1.260 | 1.349 | 1.348 | 1.216 | 1.338 | 1.337 | 1.262 |
-| XMPS | LV | 1.65 | 1.357 | 1.361 | 1.367 | 1.353 | 1.371 | 1.365 | 1.358 | 1.376 | 1.366 |
-| XMNS | LV | 1.65 | 1.350 | 1.361 | 1.343 | 1.349 | 1.371 | 1.339 | 1.347 | 1.376 | 1.334 |
-| XMPD | LV | 1.65 | 1.334 | 1.338 | 1.138 | 1.339 | 1.338 | 1.120 | 1.338 | 1.339 | 1.222 |
-| XMPE | LV | 1.65 | 1.114 | 1.333 | 1.508 | 1.102 | 1.334 | 1.487 | 1.136 | 1.330 | 1.521 |
-| XMND | LV | 1.65 | 1.357 | 1.357 | 0.864 | 1.359 | 1.359 | 0.766 | 1.356 | 1.355 | 0.925 |
-| XMNE | LV | 1.65 | 1.343 | 1.333 | 0.864 | 1.339 | 1.334 | 0.766 | 1.334 | 1.330 | 0.925 |
-| XMPK1 | LV | 1.65 | 1.333 | 1.338 | 1.357 | 1.337 | 1.345 | 1.353 | 1.338 | 1.338 | 1.358 |
-| XMNK1 | LV | 1.65 | 1.356 | 1.353 | 1.541 | 1.356 | 1.351 | 1.494 | 1.366 | 1.359 | 1.536 |
-| XMPK2 | LV | 1.65 | 1.354 | 1.353 | 1.357 | 1.355 | 1.351 | 1.353 | 1.353 | 1.359 | 1.358 |
-| XMNK2 | LV | 1.65 | 1.333 | 1.333 | 1.256 | 1.349 | 1.348 | 1.217 | 1.338 | 1.337 | 1.262 |
+| XMPC1 | LV | 1.65 | 1.361 | 1.375 | 1.357 | 1.361 | 1.371 | 1.346 | 1.356 | 1.371 | 1.328 |
+| XMNC1 | LV | 1.65 | 1.377 | 1.375 | 1.373 | 1.374 | 1.371 | 1.374 | 1.373 | 1.371 | 1.353 |
+| XMPC2 | LV | 1.65 | 1.357 | 1.371 | 1.346 | 1.346 | 1.372 | 1.342 | 1.328 | 1.351 | 1.339 |
+| XMNC2 | LV | 1.65 | 1.373 | 1.371 | 1.353 | 1.374 | 1.372 | 1.347 | 1.353 | 1.351 | 1.348 |
+| XMPD1 | LV | 1.65 | 1.346 | 1.351 | 1.343 | 1.342 | 1.346 | 1.343 | 1.339 | 1.347 | 1.343 |
+| XMND1 | LV | 1.65 | 1.353 | 1.351 | 1.355 | 1.347 | 1.346 | 1.352 | 1.348 | 1.347 | 1.357 |
+| XMPD2 | LV | 1.65 | 1.343 | 1.352 | 1.338 | 1.343 | 1.348 | 1.338 | 1.343 | 1.353 | 1.338 |
+| XMND2 | LV | 1.65 | 1.355 | 1.352 | 1.346 | 1.352 | 1.348 | 1.344 | 1.357 | 1.353 | 1.347 |
+| XMPP | LV | 1.65 | 1.338 | 1.348 | 1.337 | 1.338 | 1.345 | 1.334 | 1.338 | 1.349 | 1.338 |
+| XMNP | LV | 1.65 | 1.346 | 1.348 | 1.334 | 1.344 | 1.345 | 1.333 | 1.347 | 1.349 | 1.335 |
+| XMPB | LV | 1.65 | 1.337 | 1.335 | 1.499 | 1.334 | 1.333 | 1.468 | 1.338 | 1.337 | 1.504 |
+| XMNB | LV | 1.65 | 1.334 | 1.335 | 1.484 | 1.333 | 1.333 | 1.471 | 1.335 | 1.337 | 1.476 |
+| XMHC | HV | 3.3 | 1.520 | 1.560 | 1.135 | 1.514 | 1.514 | 1.138 | 1.522 | 1.563 | 1.136 |
+| XMHGP | HV | 3.3 | 2.445 | 2.429 | 1.560 | 2.443 | 2.420 | 1.514 | 2.447 | 2.434 | 1.563 |
+| XMHGN | HV | 3.3 | 1.353 | 2.429 | 2.429 | 1.347 | 2.420 | 2.420 | 1.348 | 2.434 | 2.441 |
+| XMHU | HV | 3.3 | 2.446 | 2.223 | 2.490 | 2.455 | 2.136 | 2.456 | 2.447 | 2.312 | 2.508 |
+| XMHRP | HV | 3.3 | 1.545 | 1.942 | 0.930 | 1.496 | 1.924 | 0.839 | 1.674 | 1.936 | 0.982 |
+| XMHRN | HV | 3.3 | 1.348 | 2.223 | 0.930 | 1.344 | 2.136 | 0.839 | 1.344 | 2.272 | 0.982 |
+| XMPN1 | LV | 1.65 | 1.346 | 1.348 | 1.340 | 1.342 | 1.343 | 1.339 | 1.339 | 1.348 | 1.341 |
+| XMNN1 | LV | 1.65 | 1.341 | 1.358 | 1.511 | 1.338 | 1.355 | 1.486 | 1.342 | 1.360 | 1.518 |
+| XMPN2 | LV | 1.65 | 1.356 | 1.358 | 1.340 | 1.353 | 1.355 | 1.339 | 1.354 | 1.360 | 1.341 |
+| XMNN2 | LV | 1.65 | 1.353 | 1.352 | 1.257 | 1.347 | 1.346 | 1.233 | 1.348 | 1.348 | 1.214 |
+| XMPS | LV | 1.65 | 1.357 | 1.356 | 1.358 | 1.355 | 1.354 | 1.353 | 1.360 | 1.359 | 1.358 |
+| XMNS | LV | 1.65 | 1.353 | 1.356 | 1.349 | 1.353 | 1.354 | 1.345 | 1.349 | 1.359 | 1.350 |
+| XMPD | LV | 1.65 | 1.340 | 1.339 | 1.233 | 1.339 | 1.338 | 1.201 | 1.341 | 1.340 | 1.220 |
+| XMPE | LV | 1.65 | 1.125 | 1.339 | 1.506 | 1.104 | 1.339 | 1.480 | 1.151 | 1.337 | 1.516 |
+| XMND | LV | 1.65 | 1.361 | 1.361 | 0.866 | 1.356 | 1.355 | 0.774 | 1.362 | 1.362 | 0.934 |
+| XMNE | LV | 1.65 | 1.349 | 1.339 | 0.866 | 1.345 | 1.339 | 0.774 | 1.350 | 1.337 | 0.934 |
+| XMPK1 | LV | 1.65 | 1.346 | 1.348 | 1.357 | 1.342 | 1.344 | 1.355 | 1.339 | 1.344 | 1.360 |
+| XMNK1 | LV | 1.65 | 1.362 | 1.356 | 1.528 | 1.359 | 1.353 | 1.501 | 1.366 | 1.359 | 1.534 |
+| XMPK2 | LV | 1.65 | 1.356 | 1.356 | 1.357 | 1.353 | 1.353 | 1.355 | 1.354 | 1.359 | 1.360 |
+| XMNK2 | LV | 1.65 | 1.353 | 1.352 | 1.256 | 1.347 | 1.347 | 1.222 | 1.348 | 1.348 | 1.216 |
 
 | Device | Quantity | Limit (V) | typ | slow | fast |
 |---|---|---|---|---|---|
-| XQU | VCE | 1.4 | 1.357 | 1.353 | 1.358 |
-| XQU | reverse VEB | 1.0 | 0.379 | 0.343 | 0.455 |
-| XQD | VCE | 1.4 | 1.350 | 1.349 | 1.347 |
-| XQD | reverse VEB | 1.0 | 0.097 | 0.092 | 0.082 |
-| XQU | peak base voltage | | 2.180 | 2.098 | 2.221 |
+| XQU | VCE | 1.4 | 1.357 | 1.355 | 1.360 |
+| XQU | reverse VEB | 1.0 | 0.426 | 0.388 | 0.494 |
+| XQD | VCE | 1.4 | 1.353 | 1.353 | 1.349 |
+| XQD | reverse VEB | 1.0 | 0.092 | 0.091 | 0.082 |
+| XQU | peak base voltage | | 2.223 | 2.135 | 2.267 |
 
-The MOS figures are magnitudes. VCE is the largest collector-to-emitter voltage, reverse VEB the largest emitter-to-base voltage and the peak base voltage is taken against VSS. A figure over its limit is marked over. Largest of the table: LV MOS 1.541 V (VDS of XMNK1, typ), HV MOS 2.399 V (VDS of XMHGN, fast), VCE 1.358 V (XQU, fast), reverse VEB 0.455 V (XQU, fast). The pairs with the bulk, which the stress rows also count, are left out of the table. Their largest are LV 1.515 V (VBD of XMPB, typ) and HV 2.399 V (VBD of XMHGN, fast).
+The MOS figures are magnitudes. VCE is the largest collector-to-emitter voltage, reverse VEB the largest emitter-to-base voltage and the peak base voltage is taken against VSS. A figure over its limit is marked over. Largest of the table: LV MOS 1.534 V (VDS of XMNK1, fast), HV MOS 2.508 V (VDS of XMHU, fast), VCE 1.360 V (XQU, fast), reverse VEB 0.494 V (XQU, fast). The pairs with the bulk, which the stress rows also count, are left out of the table. Their largest are LV 1.504 V (VBD of XMPB, fast) and HV 2.508 V (VBD of XMHU, fast).
 
 ## Spec rows on the schematic
 
-`make bsdrv-schematic` runs every bench of `signoff/ogbus.toml` whose name starts with bsdrv_n, on the schematic and one after another. At commit 320b13b it ran bsdrv_n, bsdrv_n_stop and bsdrv_n_stress and printed these rows, with the figures as signoff prints them. The stress rows are taken at 1.32 V at every corner.
+`make bsdrv-schematic` runs every bench of `signoff/ogbus.toml` whose name starts with bsdrv_n, on the schematic and one after another. At commit b6f5838 it ran bsdrv_n, bsdrv_n_stop, bsdrv_n_stress and bsdrv_n_fmax and printed these rows, with the figures as signoff prints them. The stress rows are taken at 1.32 V at every corner. Every row is met except the stretch row bsdrv_n_fmax, which gates nothing.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| bsdrv_n_swing | at least 95 % | 99.4985 % | fast_1p32V_m40C, 0.2 pF |
-| bsdrv_n_boost | at least 0.5 V | 0.6316 V | slow_1p08V_125C, 1 pF |
-| bsdrv_n_stop_swing | at least 90 % | not measured | slow_1p08V_125C, 1 pF |
-| bsdrv_n_lv_stress | at most 1.65 V | 1.5411 V | typ_1p20V_25C, 0.2 pF |
-| bsdrv_n_hv_stress | at most 3.3 V | 2.3992 V | fast_1p32V_m40C, 1 pF |
-| bsdrv_n_veb_reverse | at most 1.0 V | 0.4547 V | fast_1p32V_m40C, 0.2 pF |
-| bsdrv_n_vce | at most 1.4 V | 1.3582 V | fast_1p32V_m40C, 0.2 pF |
-| bsdrv_n_ic_per_emitter | at most 3.5 mA | 2.024 mA | fast_1p32V_m40C, 1 pF |
-| bsdrv_n_fmax (stretch) | at least 500 MHz | no bench yet | |
+| bsdrv_n_swing | at least 95 % | 99.4659 % | fast_1p32V_m40C, 0.2 pF |
+| bsdrv_n_boost | at least 0.5 V | 0.7199 V | slow_1p08V_125C, 1 pF |
+| bsdrv_n_stop_swing | at least 90 % | 99.4583 % | fast_1p32V_m40C, 0.2 pF |
+| bsdrv_n_lv_stress | at most 1.65 V | 1.534 V | fast_1p32V_m40C, 0.2 pF |
+| bsdrv_n_hv_stress | at most 3.3 V | 2.5082 V | fast_1p32V_m40C, 1 pF |
+| bsdrv_n_veb_reverse | at most 1.0 V | 0.4942 V | fast_1p32V_m40C, 0.2 pF |
+| bsdrv_n_vce | at most 1.4 V | 1.3598 V | fast_1p32V_m40C, 0.2 pF |
+| bsdrv_n_ic_per_emitter | at most 3.5 mA | 2.4169 mA | fast_1p32V_m40C, 1 pF |
+| bsdrv_n_fmax (stretch) | at least 500 MHz | 300 MHz, missed | slow_1p08V_125C, 1 pF |
 
-- The stop run at the slow corner with 1 pF stops at 1.27 ns, in the first precharge, with "Timestep too small" in XQU, so bsdrv_n_stop_swing has no value and the target fails. Run alone, it stops at the same point. The other five stop runs give 99.49 to 99.53 %. This is open.
-- VCE of XQU is VDD less the lowest level of Y. Its margin of 42 mV is what the 1.4 V limit leaves over the 1.32 V supply, less the 38 mV by which Y dips below VSS.
+Signoff's simulations use Gear integration (`method=gear` in `[spice]` of `signoff/ogbus.toml`), because with the trapezoidal rule the stop bench at the slow corner and 1 pF stopped in the first precharge with "Timestep too small" in XQU.
+
+VCE of XQU is VDD less the lowest level of Y. Its margin of 40 mV is what the 1.4 V limit leaves over the 1.32 V supply, less the 40 mV by which Y dips below VSS.
+
+The bsdrv_n_fmax bench (`benches/bsdrv_n/fmax.sp`) runs the three cycles of the swing bench (A = 0, 1, 0) at 1 pF with the clock at 200, 300, ..., 1000 and 1200 MHz. Its figure is the highest of these rates at which Y keeps 90 % of its swing at the end of every phase of cycles 2 and 3. The post script stops at the first rate that misses, and no higher rate held in these runs.
+
+| Corner | fmax (MHz) | Swing at fmax (%) | Swing one step higher (%) | Phase that misses |
+|---|---|---|---|---|
+| typ_1p20V_25C | 600 | 90.56 | 83.71 at 700 MHz | e2 |
+| slow_1p08V_125C | 300 | 94.35 | 82.16 at 400 MHz | e2 |
+| fast_1p32V_m40C | 800 | 90.36 | 86.10 at 900 MHz | e2 |
+
+At every corner the first phase to miss is e2, the evaluate phase with A = 1, where Y has not fallen far enough when the clock falls again (0.19 V at the slow corner and 400 MHz). In the phases where Y is high (p2, p3 and e3) the swing stays above 99 % up to the rate given at each corner. The swings are the rate lines of each run's post.log.
 
 ## Bootstrap contact open
 
