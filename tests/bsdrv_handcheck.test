@@ -14,10 +14,11 @@ namespace eval handcheck_test {
     # MIM densities CMIMA and CMIMP, SG13G2 Process Specification, section 2.12
     variable mim_area 1.5e-3            ;# F/m2
     variable mim_edge 40e-12            ;# F/m
-    # The simulated boost lies 12 and 13 % under the estimate, because na starts
-    # short of VDD and the base current drains the shared charge. A tolerance of
-    # 25 % keeps a margin over that and still rejects a boost halved or doubled.
+    # The simulated boost lies 19 % under the estimate, because na starts short
+    # of VDD and the base current drains the shared charge. A tolerance of 25 %
+    # covers that and still rejects a boost halved or doubled.
     variable tolerance 0.25             ;# of the estimated boost, either way
+    variable least_ratio 10             ;# MIM over the boosted nodes' parasitics
     variable boosted {na nb g}
     variable held {VDD VSS ck pa pab Y}
     variable sources {vvdd VDD vvss VSS vck ck vpa pa vpab pab vy Y vna na vnb nb vg g}
@@ -241,6 +242,33 @@ proc handcheck_test::within {estimate simulated} {
     return [expr {abs(($simulated - $vdd) / $boost - 1) <= $tolerance}]
 }
 
+# DESIGN RULE
+
+# Capacitance from na, nb and g to every held net but the MIM itself, in F
+proc handcheck_test::parasitic {caps} {
+    variable boosted
+    variable held
+    set total 0.0
+    foreach driven $boosted {
+        foreach net $held {
+            if {"$driven $net" eq "na pa"} continue
+            set total [expr {$total + [dict get $caps "$driven $net"]}]
+        }
+    }
+    if {$total <= 0} {error "the boosted nodes have a parasitic capacitance of $total F"}
+    return $total
+}
+
+proc handcheck_test::rule_ratio {caps mim} {
+    if {$mim <= 0} {error "the MIM is $mim F"}
+    return [expr {$mim / [parasitic $caps]}]
+}
+
+proc handcheck_test::meets_rule {caps mim} {
+    variable least_ratio
+    return [expr {[rule_ratio $caps $mim] >= $least_ratio}]
+}
+
 # SIMULATION
 
 # Supply and precharge peaks from the swing bench's run.log
@@ -374,6 +402,50 @@ test handcheck-tolerance-no-boost "an estimate at or under VDD fails" -body {
     list [catch {handcheck_test::within 1.2 2.0}] [catch {handcheck_test::within 1.1 2.0}]
 } -result {1 1}
 
+# DESIGN RULE
+proc handcheck_test::spread {na nb g} {
+    set caps [made_up $na na VDD]
+    dict set caps "nb Y" $nb
+    dict set caps "g ck" $g
+    return $caps
+}
+
+test handcheck-rule-limits "parasitics just under and just over a tenth of the MIM, spread over na, nb and g" -body {
+    list [handcheck_test::meets_rule [handcheck_test::spread 10e-15 10e-15 9.9e-15] 300e-15] \
+        [handcheck_test::meets_rule [handcheck_test::spread 10e-15 10e-15 10.1e-15] 300e-15]
+} -result {1 0}
+
+test handcheck-rule-each-node "a parasitic past the limit fails from whichever node it hangs" -body {
+    list [handcheck_test::meets_rule [handcheck_test::spread 30.1e-15 0 0] 300e-15] \
+        [handcheck_test::meets_rule [handcheck_test::spread 0 30.1e-15 0] 300e-15] \
+        [handcheck_test::meets_rule [handcheck_test::spread 0 0 30.1e-15] 300e-15] \
+        [handcheck_test::meets_rule [handcheck_test::spread 29.9e-15 0 0] 300e-15]
+} -result {0 0 0 1}
+
+test handcheck-rule-mim-excluded "the deck's own MIM from na to pa is not a parasitic" -body {
+    set caps [handcheck_test::spread 10e-15 10e-15 9.9e-15]
+    dict set caps "na pa" 1e-12
+    list [format %.2f [expr {[handcheck_test::parasitic $caps] * 1e15}]] [handcheck_test::meets_rule $caps 300e-15]
+} -result {29.90 1}
+
+test handcheck-rule-pa-counted "a parasitic from nb or g to pa counts" -body {
+    set caps [handcheck_test::spread 10e-15 10e-15 9.9e-15]
+    dict set caps "nb pa" 0.2e-15
+    handcheck_test::meets_rule $caps 300e-15
+} -result 0
+
+test handcheck-rule-missing "a missing capacitance fails" -body {
+    handcheck_test::meets_rule [dict remove [handcheck_test::spread 10e-15 10e-15 9.9e-15] "nb VSS"] 300e-15
+} -returnCodes error -match glob -result {*key "nb VSS" not known*}
+
+test handcheck-rule-no-parasitic "a deck output without parasitics fails" -body {
+    handcheck_test::meets_rule [handcheck_test::spread 0 0 0] 300e-15
+} -returnCodes error -result {the boosted nodes have a parasitic capacitance of 0.0 F}
+
+test handcheck-rule-no-mim "no MIM fails" -body {
+    handcheck_test::meets_rule [handcheck_test::spread 10e-15 10e-15 9.9e-15] 0.0
+} -returnCodes error -result {the MIM is 0.0 F}
+
 # MIM
 proc handcheck_test::edited_netlist {from to} {
     variable netlist
@@ -384,12 +456,16 @@ proc handcheck_test::edited_netlist {from to} {
     return $path
 }
 
-test handcheck-mim "the schematic's 16 by 16 um MIM holds 386.56 fF by the process densities" -body {
-    format %.2f [expr {[handcheck_test::mim $handcheck_test::netlist] * 1e15}]
+test handcheck-mim "a 16 by 16 um MIM holds 386.56 fF by the process densities" -setup {
+    set path [handcheck_test::edited_netlist {^XCBOOT .*$} {XCBOOT na pa cap_cmim w=16e-6 l=16e-6 m=1}]
+} -body {
+    format %.2f [expr {[handcheck_test::mim $path] * 1e15}]
+} -cleanup {
+    file delete $path
 } -result 386.56
 
 test handcheck-mim-suffix "a MIM written with unit suffixes and m=2 gives twice the value" -setup {
-    set path [handcheck_test::edited_netlist {^(XCBOOT .*) w=16e-6 l=16e-6 m=1} {\1 w=16u l=16u m=2}]
+    set path [handcheck_test::edited_netlist {^XCBOOT .*$} {XCBOOT na pa cap_cmim w=16u l=16u m=2}]
 } -body {
     format %.2f [expr {[handcheck_test::mim $path] * 1e15}]
 } -cleanup {
@@ -405,7 +481,7 @@ test handcheck-mim-floating "a MIM whose top plate is not na fails" -setup {
 } -returnCodes error -result {XCBOOT joins 'plate pa', not na and pa}
 
 test handcheck-mim-garbled "a garbled MIM width fails" -setup {
-    set path [handcheck_test::edited_netlist {^(XCBOOT .*) w=16e-6} {\1 w=16e-6x}]
+    set path [handcheck_test::edited_netlist {^XCBOOT .*$} {XCBOOT na pa cap_cmim w=16e-6x l=16e-6 m=1}]
 } -body {
     handcheck_test::mim $path
 } -cleanup {
@@ -419,6 +495,16 @@ test handcheck-mim-none "a netlist without a MIM fails" -setup {
 } -cleanup {
     file delete $path
 } -returnCodes error -result {og_bsdrv_n holds 0 cap_cmim, not 1}
+
+test handcheck-mim-schematic "the schematic's MIM is read from its own w and l" -body {
+    set text [handcheck_test::read_text $handcheck_test::netlist]
+    if {![regexp -line {^XCBOOT na pa cap_cmim w=(\S+) l=(\S+) m=1$} $text -> width length]} {
+        error "no XCBOOT line of the expected form in $handcheck_test::netlist"
+    }
+    set expected [expr {1.5e-3 * $width * $length + 40e-12 * 2 * ($width + $length)}]
+    puts [format "bsdrv_handcheck MIM: w %s, l %s, %.2f fF" $width $length [expr {$expected * 1e15}]]
+    expr {abs([handcheck_test::mim $handcheck_test::netlist] / $expected - 1) < 1e-9}
+} -result 1
 
 test handcheck-mim-missing-file "a missing netlist fails" -body {
     handcheck_test::mim /tmp/nosuch/og_bsdrv_n.spice
@@ -495,28 +581,28 @@ test handcheck-caps-ngspice-fails "a netlist that ngspice rejects fails" -setup 
 # RUN LOG
 proc handcheck_test::peaks_edited {map} {
     variable cases
-    return [parse_peaks [string map $map [read_text [file join $cases run.log]]]]
+    return [parse_peaks [string map $map [read_text [file join $cases run.out]]]]
 }
 
-test handcheck-peaks-parse "the stored run.log gives the supply and both peaks" -body {
+test handcheck-peaks-parse "a stored run.log gives the supply and both peaks" -body {
     set found [handcheck_test::peaks_edited {}]
     list [dict get $found supply] [dict get $found {peak p2}] [dict get $found {peak p3}]
-} -result {1.2 2.01198 1.96494}
+} -result {1.2 2.06702 2.05477}
 
 test handcheck-peaks-missing "a run.log without peak p3 fails" -body {
     handcheck_test::peaks_edited {"peak p3" "peek p3"}
 } -returnCodes error -result {run.log gives no peak p3}
 
 test handcheck-peaks-empty "a peak line that a failed measure left empty fails" -body {
-    handcheck_test::peaks_edited {"peak p2 2.01198" "peak p2 "}
+    handcheck_test::peaks_edited {"peak p2 2.06702" "peak p2 "}
 } -returnCodes error -result {run.log holds the garbled line 'peak p2 '}
 
 test handcheck-peaks-garbled "a garbled peak fails" -body {
-    handcheck_test::peaks_edited {"peak p2 2.01198" "peak p2 2.01.198"}
-} -returnCodes error -result {peak p2 holds '2.01.198', which is not a number}
+    handcheck_test::peaks_edited {"peak p2 2.06702" "peak p2 2.06.702"}
+} -returnCodes error -result {peak p2 holds '2.06.702', which is not a number}
 
 test handcheck-peaks-twice "a peak given twice fails" -body {
-    handcheck_test::peaks_edited {"peak p3 1.96494" "peak p3 1.96494\npeak p2 2.0"}
+    handcheck_test::peaks_edited {"peak p3 2.05477" "peak p3 2.05477\npeak p2 2.0"}
 } -returnCodes error -result {run.log gives peak p2 twice}
 
 # ESTIMATE AGAINST SIMULATION
@@ -548,6 +634,24 @@ test handcheck-halved-doubled "a halved or doubled simulated boost falls outside
     }
     set result
 } -result {0 0 0 0}
+
+test handcheck-rule-p2 "after A = 0 the MIM is at least ten times the boosted nodes' parasitics" -body {
+    set measured [handcheck_test::measured]
+    set caps [dict get $measured p2 caps]
+    puts [format "bsdrv_handcheck p2 rule: MIM %.2f fF, parasitics %.2f fF, ratio %.2f" \
+        [expr {[dict get $measured mim] * 1e15}] [expr {[handcheck_test::parasitic $caps] * 1e15}] \
+        [handcheck_test::rule_ratio $caps [dict get $measured mim]]]
+    handcheck_test::meets_rule $caps [dict get $measured mim]
+} -result 1
+
+test handcheck-rule-p3 "after A = 1 the MIM is at least ten times the boosted nodes' parasitics" -body {
+    set measured [handcheck_test::measured]
+    set caps [dict get $measured p3 caps]
+    puts [format "bsdrv_handcheck p3 rule: MIM %.2f fF, parasitics %.2f fF, ratio %.2f" \
+        [expr {[dict get $measured mim] * 1e15}] [expr {[handcheck_test::parasitic $caps] * 1e15}] \
+        [handcheck_test::rule_ratio $caps [dict get $measured mim]]]
+    handcheck_test::meets_rule $caps [dict get $measured mim]
+} -result 1
 
 test handcheck-order "the estimate and the simulation both put the peak after A = 0 above the one after A = 1" -body {
     set measured [handcheck_test::measured]
