@@ -15,8 +15,9 @@ namespace eval handcheck_test {
     variable mim_area 1.5e-3            ;# F/m2
     variable mim_edge 40e-12            ;# F/m
     # The simulated boost lies 19 % under the estimate, because na starts short
-    # of VDD and the base current drains the shared charge. A tolerance of 25 %
-    # covers that and still rejects a boost halved or doubled.
+    # of VDD, XMHC leaks charge to VDD until g follows na, and nb stays under na
+    # by XMHU's drop. A tolerance of 25 % covers that and still rejects a boost
+    # halved or doubled.
     variable tolerance 0.25             ;# of the estimated boost, either way
     variable least_ratio 10             ;# MIM over the boosted nodes' parasitics
     variable boosted {na nb g}
