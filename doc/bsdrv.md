@@ -262,7 +262,23 @@ Command: `tools/bsdrv_floating.sh` at commit 13b4054. It prints the table above 
 
 ## Bench cost
 
-This section follows.
+Each spec bench starts from a stored state, runs three cycles or the stopped-clock sequence after it, and ties its time step to the edges:
+
+- The stored state is the end of an evaluate phase with A = 1. There every node is driven to a rail, so `.ic` gives each node of og_bsdrv_n as 0 or VDD. A settled run differs in one node, na, which ends evaluate short of VDD because XMHC recharges it through only 8 um (about 1.07 V at the typical corner, see the hand check), and the first cycle absorbs the difference.
+- The swing and fmax benches read cycles 2 and 3 and step at most 10 ps, a fifth of the 50 ps source edges. The full run they replace starts from the operating point, runs eight cycles (nine at each rate of the search) and steps at most 5 ps.
+- The stopped-clock and stress benches run 40 us, so they step at most 1 ns and leave the edges to the breakpoints of the clock and A sources. The full run steps at most 0.1 ns.
+
+`tclsh tools/bsdrv_cost.tcl` runs each deck as signoff writes it on the schematic (the cut run) and its full run at every point of the rows, and prints both figures and the ngspice CPU time. At commit bc62d0d, on this machine while other work shared it:
+
+| Bench | Runs | CPU-s, cut | CPU-s, full | Largest difference, cut less full |
+|---|---|---|---|---|
+| bsdrv_n | 9 | 13.4 (1.1 to 2.3 a run) | 51.5 | swing -0.005 %, boost +7.9 mV (slow, 0.2 pF) |
+| bsdrv_n_stop | 6 | 115.3 (17.5 to 21.3) | 1159.8 | swing -0.001 % |
+| bsdrv_n_stress | 6 | 119.8 (18.5 to 21.4) | 1190.8 | 1.3 mV (LV stress), 3 uA per emitter |
+| bsdrv_n_fmax | 3 | 18.0 (5.4 to 6.7) | 87.6 | 800 against 1000 MHz at the fast corner, equal at the others |
+| all | 24 | 266.5 | 2489.7 | |
+
+The cut brings the driver's spec benches to about 4.5 CPU-minutes a signoff run, against the 15 that the plan budgets for them. The boost is read up to 8 mV high (1.1 %), because the stored na is VDD. The fmax search is a stretch row, and at the fast corner its three cycles from the stored state read two steps low. Five cycles still gave 900 MHz there, so the row keeps three. The fast-corner stop and stress runs are the same deck at the same 1.32 V, so signoff runs that pair twice.
 
 ## Layout
 
