@@ -211,7 +211,7 @@ Where these findings stand for og_dmux2_1, the first dynamic cell built:
 Driver stage
 ------------
 
-The plan's review has a second round on the driver stage, by one reviewer who read the plan, the locked rows and the driver and repair issues. Two of its five findings concern parts that exist now and are tracked here. The other three (D1, D2, D5) concern the drivers and are taken with them.
+The plan's review has a second round on the driver stage, by one reviewer who read the plan, the locked rows and the driver and repair issues. D1, D3, D4 and D5 are tracked here. D2 concerns the block around the drivers and is taken with it.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,12 @@ The plan's review has a second round on the driver stage, by one reviewer who re
      - Fix
      - Covered by
      - Status
-   * - D3
+   * - D1
+     - With the MIM's top plate unconnected, ngspice stops on a singular matrix, which signoff counts as an error and not as a catch. With a shunt the run completes, but the static keeper restores Y within a phase, so the swing row can miss the lost boost.
+     - high
+     - A large ``rshunt`` in ``[spice]`` with its reason, the swing rows at 200 MHz, the bsdrv_n_boost row on the base itself, and two fault entries, one for each row. A swing entry that passes stays as a listed miss.
+     - The floating-plate copy of the schematic, ``tests/cases/og_bsdrv_n_floating_plate/og_bsdrv_n.sch``, run by ``tools/bsdrv_floating.sh`` through the swing and boost bench (``doc/bsdrv.md``, section on the open bootstrap contact). The boost row catches it at all six of its points (boost -0.27 to -0.32 V), the swing row only at the slow corner and 1 pF (92.2 %), and the other eight swing points stay at 99.3 to 99.99 %. ``rshunt=1e13`` moves no figure of the three driver benches.
+     - open on the layout (``fault:bootstrap_contact``): the two fault entries come with og_bsdrv_n's layout
      - A check of energy over whole periods of a toggle sees only the sum of the rise and fall tables. At the typical corner, 0.0966 ns and 51.4 fF, og_einvn_2's A has 7.41 fJ rising and -0.85 fJ falling, and the two exchanged give the same sum.
      - medium
      - The second method integrates the supply charge over each half period of a periodic run and compares each edge with its own table, with an absolute tolerance for entries near zero. The drivers will do the same over each clock phase.
@@ -233,5 +238,11 @@ The plan's review has a second round on the driver stage, by one reviewer who re
      - A schematic run of a driver over 80 ns took 27.5 to 34.1 CPU-seconds. About 30 runs a driver for its rows and faults, and a Liberty grid at three corners, come to about an hour of CPU a driver, beyond a two-core budget.
      - medium
      - A budget line for each driver, runs from a stored periodic state with a time step tied to the edges, each cut measured, and a two-core wall time stated or ``study:ci_two_cores`` kept open.
-     - ``.ci/run`` prints the wall and CPU time of every step. Each characterisation run records its CPU time, and ``tools/char_cost.tcl`` projects the full library from them (``doc/characterisation.md``, section on cost).
-     - open (``study:ci_two_cores``)
+     - ``.ci/run`` prints the wall and CPU time of every step. Each characterisation run records its CPU time, and ``tools/char_cost.tcl`` projects the full library from them (``doc/characterisation.md``, section on cost). ``tools/bsdrv_cost.tcl`` runs each og_bsdrv_n spec bench cut and full at every row point: 24 runs of 266 CPU-seconds against 2490 for the full runs, with the figures within 8 mV of boost and 0.005 % of swing, and the fmax stretch row two steps low at the fast corner (``doc/bsdrv.md``, section on bench cost).
+     - passing for og_bsdrv_n's spec benches; open for its Liberty and for the library on two cores (``study:ci_two_cores``)
+   * - D5
+     - signoff reports a row's schematic item only until the cell has a layout, so an acceptance that names schematic figures cannot be shown once the layout exists.
+     - medium
+     - The layout issue's acceptance names layout items only, and a make target runs ``signoff sim ... --schematic`` for the schematic figures.
+     - ``make bsdrv-schematic`` runs every bench of ``signoff/ogbus.toml`` whose name starts with bsdrv_n on the schematic, one after another, and fails if any run fails. The spec-rows table of ``doc/bsdrv.md`` comes from it.
+     - passing; the layout issue's report.json is the second half

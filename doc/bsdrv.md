@@ -278,7 +278,7 @@ Each spec bench starts from a stored state, runs three cycles or the stopped-clo
 | bsdrv_n_fmax | 3 | 18.0 (5.4 to 6.7) | 87.6 | 800 against 1000 MHz at the fast corner, equal at the others |
 | all | 24 | 266.5 | 2489.7 | |
 
-The cut brings the driver's spec benches to about 4.5 CPU-minutes a signoff run, against the 15 that the plan budgets for them. The boost is read up to 8 mV high (1.1 %), because the stored na is VDD. The fmax search is a stretch row, and at the fast corner its three cycles from the stored state read two steps low. Five cycles still gave 900 MHz there, so the row keeps three. The fast-corner stop and stress runs are the same deck at the same 1.32 V, so signoff runs that pair twice.
+The cut brings the driver's spec benches to about 4.5 CPU-minutes a signoff run, against the 15 that the plan budgets for them. The boost is read up to 8 mV high (1.1 %), because the stored na is VDD. The fmax search is a stretch row, and at the fast corner its three cycles from the stored state read two steps low. A trial deck that read cycles 4 and 5 (not committed) still gave 900 MHz there, so the row keeps three cycles. The fast-corner stop and stress runs are the same deck at the same 1.32 V, so signoff runs that pair twice.
 
 ## Layout
 
