@@ -238,7 +238,7 @@ The plan's review has a second round on the driver stage, by one reviewer who re
      - A schematic run of a driver over 80 ns took 27.5 to 34.1 CPU-seconds. About 30 runs a driver for its rows and faults, and a Liberty grid at three corners, come to about an hour of CPU a driver, beyond a two-core budget.
      - medium
      - A budget line for each driver, runs from a stored periodic state with a time step tied to the edges, each cut measured, and a two-core wall time stated or ``study:ci_two_cores`` kept open.
-     - ``.ci/run`` prints the wall and CPU time of every step. Each characterisation run records its CPU time, and ``tools/char_cost.tcl`` projects the full library from them (``doc/characterisation.md``, section on cost). ``tools/bsdrv_cost.tcl`` runs each og_bsdrv_n spec bench cut and full at every row point: 24 runs of 266 CPU-seconds against 2490 for the full runs, with the figures within 8 mV of boost and 0.005 % of swing, and the fmax stretch row two steps low at the fast corner (``doc/bsdrv.md``, section on bench cost).
+     - ``.ci/run`` prints the wall and CPU time of every step. Each characterisation run records its CPU time, and ``tools/char_cost.tcl`` projects the full library from them (``doc/characterisation.md``, section on cost). ``tools/bsdrv_cost.tcl`` runs each og_bsdrv_n spec bench cut and full at every row point: 24 runs of 266 CPU-seconds against 2490 for the full runs, with the figures within 8 mV of boost and 0.005 % of swing, and the fmax stretch row two steps low at the fast corner (``doc/bsdrv.md``, section on bench cost). ``taskset -c 0,1 .ci/run`` at 9d0ed30 was green in 1329 s, with these benches in it.
      - passing for og_bsdrv_n's spec benches; open for its Liberty and for the library on two cores (``study:ci_two_cores``)
    * - D5
      - signoff reports a row's schematic item only until the cell has a layout, so an acceptance that names schematic figures cannot be shown once the layout exists.

@@ -280,6 +280,8 @@ Each spec bench starts from a stored state, runs three cycles or the stopped-clo
 
 The cut brings the driver's spec benches to about 4.5 CPU-minutes a signoff run, against the 15 that the plan budgets for them. The boost is read up to 8 mV high (1.1 %), because the stored na is VDD. The fmax search is a stretch row, and at the fast corner its three cycles from the stored state read two steps low. A trial deck that read cycles 4 and 5 (not committed) still gave 900 MHz there, so the row keeps three cycles. The fast-corner stop and stress runs are the same deck at the same 1.32 V, so signoff runs that pair twice.
 
+In `.ci/run` at commit 9d0ed30, on a fresh clone with an empty HOME, the whole run was green in 491 s on this machine's eight cores and in 1329 s under `taskset -c 0,1`. Its signoff step, which runs these 24 benches with the rest of the sign-off, took 86 s (506 CPU-s) and 238 s (463 CPU-s).
+
 ## Layout
 
 The layout follows.
