@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs each og_bsdrv_n bench deck as signoff writes it (the cut run) and the full run it
-# replaces, and prints the figures and CPU time of both.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
