@@ -131,6 +131,12 @@ proc devices::parameter {name device key} {
     return [dict get $parameters $key]
 }
 
+proc devices::size {name device key} {
+    set value [parameter $name $device $key]
+    if {[catch {microns $value} microns]} {error "$name: $key: $microns"}
+    return $microns
+}
+
 proc devices::whole {name device key default} {
     set parameters [dict get $device parameters]
     if {![dict exists $parameters $key]} {return $default}
@@ -218,8 +224,8 @@ proc devices::hv_mos {name device {options {}}} {
     variable drawn
 
     set model [dict get $device model]
-    set length [microns [parameter $name $device l]]
-    set width [microns [parameter $name $device w]]
+    set length [size $name $device l]
+    set width [size $name $device w]
     set least [dict get $least_length $model]
     if {$length < $least - 1e-9} {
         error "$name: $model with l=[format %.4g $length] um is refused, because its 3.3 V rating needs l of at least $least um"
@@ -315,7 +321,7 @@ proc devices::cmim {name device {options {}}} {
     lassign $plate_range least most
     set sides {}
     foreach key {w l} {
-        set side [microns [parameter $name $device $key]]
+        set side [size $name $device $key]
         if {$side < $least - 1e-9 || $side > $most + 1e-9} {
             error "$name: cap_cmim $key=[format %.4g $side] um is outside the kit generator's $least to $most um"
         }
