@@ -230,8 +230,10 @@ proc devices::hv_mos {name device {options {}}} {
     if {$length < $least - 1e-9} {
         error "$name: $model with l=[format %.4g $length] um is refused, because its 3.3 V rating needs l of at least $least um"
     }
+    # With more fingers the kit generator labels only some source and drain contacts, so
+    # their terminals would be incomplete.
     set fingers [whole $name $device ng 1]
-    if {$fingers < 1} {error "$name: ng=$fingers is not a positive whole number"}
+    if {$fingers != 1} {error "$name: ng=$fingers is refused, because only single-finger HV devices are drawn"}
     single $name $device
     set length [on_grid $name "l" $length]
     set finger [on_grid $name "a finger" [expr {$width / $fingers}]]

@@ -138,6 +138,10 @@ test devices-missing-length {an HV MOS without l fails} -body {
     bsdrv_devices_test::variant {w=4u l=0.5u} {w=4u}
 } -result {1 {{draw.tcl: MP: sg13_hv_pmos has no l}}}
 
+test devices-fingers {an HV MOS of two fingers is refused} -body {
+    bsdrv_devices_test::variant {w=4u l=0.6u ng=1} {w=4u l=0.6u ng=2}
+} -result {1 {{draw.tcl: MN: ng=2 is refused, because only single-finger HV devices are drawn}}}
+
 test devices-multiplier {m above 1 is refused} -body {
     bsdrv_devices_test::variant {l=25e-6 m=1} {l=25e-6 m=2}
 } -result {1 {{draw.tcl: C: m=2 is not drawn, only one device for each instance}}}

@@ -286,7 +286,7 @@ The driver's HV MOS devices, its MIM capacitor and its HBTs are drawn by `gen/de
 
 | Device | Drawn from | What it needed |
 |---|---|---|
-| sg13_hv_nmos, sg13_hv_pmos | the kit's Magic generator | Refused under L = 0.6 um (NMOS) and 0.5 um (PMOS). Each gate contact's Metal2 pad is lengthened to the 0.144 um2 of M2.d. A tap ring (guard 1) ties the PMOS well or the substrate. |
+| sg13_hv_nmos, sg13_hv_pmos | the kit's Magic generator | Refused under L = 0.6 um (NMOS) and 0.5 um (PMOS), and with more than one finger, because the kit generator then labels only some of the source and drain contacts. Each gate contact's Metal2 pad is lengthened to the 0.144 um2 of M2.d. A tap ring (guard 1) ties the PMOS well or the substrate. |
 | cap_cmim | the kit's Magic generator, guard 0 | The top plate is TopMetal1 and is the first node, the bottom plate is Metal5. Sides of 2 to 30 um only. |
 | npn13G2 | the kit's KLayout PCell (`gen/npn13g2.py`) | Written as `build/gds/ogbus_npn13G2_NX.gds` and read into Magic after `gds readonly true`. Nx of 1 to 10 only. The substrate terminal needs a tap elsewhere in the block. |
 
