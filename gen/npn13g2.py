@@ -66,7 +66,7 @@ def draw(count, library):
     return layout, top
 
 
-# Each terminal is the pin shape under its text, in microns.
+# Each terminal is the pin shape under its text.
 def terminals(layout, top):
     texts = {}
     text_layer = layout.find_layer(*TEXT_LAYER)

@@ -33,11 +33,6 @@ proc stack {x y from to} {
     }
 }
 
-proc centre {shape} {
-    lassign $shape - x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 if {[catch {
     set here [file dirname [file normalize [info script]]]
     set root [file normalize [file join $here .. .. ..]]
@@ -106,6 +101,7 @@ if {[catch {
             set target [expr {$side eq "north" ? $north : $south}]
             set cy [expr {($y1 + $y2) / 2.0}]
             set cx [expr {($x1 + $x2) / 2.0}]
+
             # A wire covers its terminal and never reaches past it towards the device.
             set width 0.4
             switch -- $jog {
