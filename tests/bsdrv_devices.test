@@ -120,6 +120,41 @@ test devices-pcell-pins {the PCell script gives the collector and base on Metal1
         [dict keys $pins] [lmap terminal {C B E} {lindex [dict get $pins $terminal] 0}]
 } -result {0 1 {C B E} {metal1 metal1 metal2}}
 
+# THICK-OXIDE MARKER
+
+proc bsdrv_devices_test::marker {gds} {
+    variable python
+    return [run $python tests/cases/bsdrv_devices/marker.py $gds]
+}
+
+proc bsdrv_devices_test::marker_case {bare} {
+    variable scratch
+    variable magicrc
+    set gds [file join [exec mktemp -d -p $scratch] markers.gds]
+    lassign [run magic -dnull -noconsole -rcfile $magicrc tests/cases/bsdrv_devices/marker.tcl $gds {*}$bare] status output
+    if {$status != 0} {error "marker.tcl failed: $output"}
+    return [marker $gds]
+}
+
+test devices-marker {HV devices without tap rings lie wholly inside ThickGateOx} -body {
+    bsdrv_devices_test::marker_case {}
+} -result {0 {marker.py: every HV device lies inside ThickGateOx}}
+
+test devices-marker-bare {the check finds the gate heads outside once the generator's hint is taken away} -body {
+    lassign [bsdrv_devices_test::marker_case bare] status output
+    list $status [regexp -all -line {^marker.py: ogbus_sg13_hv_[np]mos_\S+: [0-9.]+ um2 of device shapes outside ThickGateOx$} $output]
+} -result {1 2}
+
+test devices-marker-no-device {a GDS without HV devices fails the marker check} -body {
+    set folder [exec mktemp -d -p $bsdrv_devices_test::scratch]
+    bsdrv_devices_test::run $bsdrv_devices_test::python gen/npn13g2.py 1 --folder $folder
+    lindex [bsdrv_devices_test::marker [file join $folder ogbus_npn13G2_1.gds]] 0
+} -result 1
+
+test devices-marker-no-file {a missing GDS fails the marker check} -body {
+    lindex [bsdrv_devices_test::marker [file join $bsdrv_devices_test::scratch none.gds]] 0
+} -result 1
+
 # OTHER MODELS AND BROKEN INPUT
 
 test devices-unknown-model {a model the generator does not draw is refused} -body {
@@ -164,7 +199,11 @@ test devices-signoff {the test cell passes signoff's drc and lvs} -body {
     list $status [regexp -line {^PASS  drc } $output] [regexp -line {^PASS  lvs } $output]
 } -result {0 1 1}
 
-# On the layout that the test above drew
+# The two tests below read the layout that the test above drew.
+test devices-signoff-marker {the test cell's HV devices lie wholly inside ThickGateOx} -body {
+    bsdrv_devices_test::marker [file join $bsdrv_devices_test::root build bsdrv_devices bsdrv_devices.gds]
+} -result {0 {marker.py: every HV device lies inside ThickGateOx}}
+
 test devices-swapped-plates {lvs fails on a schematic with the capacitor's plates swapped} -body {
     set folder [file join $bsdrv_devices_test::root build bsdrv_devices]
     if {![file exists [file join $folder bsdrv_devices.gds]]} {error "no layout from check.sh"}
