@@ -290,7 +290,7 @@ The driver's HV MOS devices, its MIM capacitor and its HBTs are drawn by `gen/de
 | cap_cmim | the kit's Magic generator, guard 0 | The top plate is TopMetal1 and is the first node, the bottom plate is Metal5. Sides of 2 to 30 um only. |
 | npn13G2 | the kit's KLayout PCell (`gen/npn13g2.py`) | Written as `build/gds/ogbus_npn13G2_NX.gds` and read into Magic after `gds readonly true`. Nx of 1 to 10 only. The substrate terminal needs a tap elsewhere in the block. |
 
-Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0). It writes the marker from the HV diffusion types grown by 0.27 um, which covers a device with a tap ring but leaves the gate contact heads of a device without one outside. The kit's deck accepts the heads outside. We tried an NMOS and a PMOS without rings, with and without a marker over their heads, and the deck reported only the latch-up rules for the missing taps. The generator still puts the marker over every shape of the device (a mask hint 0.27 um beyond them), so that no marker edge runs through a device. Magic keeps the hint in the GDS that it writes, not in a saved .mag, so the block must be judged from Magic's GDS.
+Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0). It writes the marker from the HV diffusion types grown by 0.27 um, which covers a device with a tap ring but leaves the gate contact heads of a device without one outside. The kit's deck accepts the heads outside. We tried an NMOS and a PMOS without rings, with and without a marker over their heads, and the deck reported only the latch-up rules for the missing taps. The generator still puts the marker over every shape of the device (a mask hint 0.27 um beyond them), so that no marker edge runs through a device. Magic keeps the hint in the GDS that it writes, not in a saved .mag, so the block must be judged from Magic's GDS. `tests/cases/bsdrv_devices/marker.py` checks in a GDS that the Activ, GatPoly, Cont and Metal1 of every HV device cell lie inside ThickGateOx. Without the hint it finds 0.12 um2 of the NMOS and 0.10 um2 of the PMOS outside.
 
 Magic's own rules flag the read-only npn13G2 (CntB.b, CntB.h1, LU.d) and the TopMetal1 lead where it leaves the capacitor (MIM.e). The kit's KLayout deck passes both, and signoff judges the layout with that deck.
 
