@@ -69,4 +69,4 @@ Either command may come first, because `make test` first builds everything its t
 
 `make views` copies the built LEF, Liberty, Verilog and template over the committed ones after a deliberate change. `make kit-compare` characterises the kit counterparts and writes `reports/kit_compare.md`, `make reports` writes `reports/area.md` after a whole sign-off run, and `make block-timing` writes `reports/block_timing.md`. The build and CI leave the kit counterparts out.
 
-For og_bsdrv_n (see `doc/bsdrv.md`), `make bsdrv-schematic` runs every bench of the driver on its schematic, one after another, `make bsdrv-terminals` writes the terminal voltages of its devices at each corner to `reports/bsdrv_terminals.md`, `make bsdrv-vbe` prints the VBE of its pull-up HBT at each corner, and `make bsdrv-picture` draws `doc/og_bsdrv_n_schematic.svg` from the schematic.
+For og_bsdrv_n (see `doc/bsdrv.md`), `make bsdrv-schematic` runs every bench of the driver on its schematic, one after another, `make bsdrv-terminals` writes the terminal voltages of its devices at each corner to `reports/bsdrv_terminals.md`, `make bsdrv-vbe` prints the VBE of its pull-up HBT at each corner, and `make bsdrv-picture` draws `doc/og_bsdrv_n_schematic.svg` from the schematic. `tests/cases/bsdrv_devices/check.sh` draws a test cell with one of each of the driver's HV MOS, MIM and HBT devices from `gen/devices.tcl` and runs signoff's drc and lvs on it.
