@@ -280,7 +280,11 @@ Each spec bench starts from a stored state, runs three cycles or the stopped-clo
 
 The cut brings the driver's spec benches to about 4.5 CPU-minutes a signoff run, against the 15 that the plan budgets for them. The boost is read up to 8 mV high (1.1 %), because the stored na is VDD. The fmax search is a stretch row, and at the fast corner its three cycles from the stored state read two steps low. A trial deck that read cycles 4 and 5 (not committed) still gave 900 MHz there, so the row keeps three cycles. The fast-corner stop and stress runs are the same deck at the same 1.32 V, so signoff runs that pair twice.
 
-## Device cells
+## Layout
+
+The layout follows.
+
+### Device cells
 
 The driver's HV MOS devices, its MIM capacitor and its HBTs are drawn by `gen/devices.tcl`, sourced in Magic. Each device of the netlist becomes a cell of its own, and the proc returns the cell's name, its bounds and the shape of every terminal, so that the block generator can place and wire it. LV devices and every other model are refused, as is a device that cannot be drawn as the schematic gives it. A refusal is a Tcl error, and the Magic run exits with status 1.
 
@@ -295,7 +299,3 @@ Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0). It writes the
 Magic's own rules flag the read-only npn13G2 (CntB.b, CntB.h1, LU.d) and the TopMetal1 lead where it leaves the capacitor (MIM.e). The kit's KLayout deck passes both, and signoff judges the layout with that deck.
 
 The test cell `tests/cases/bsdrv_devices` holds one device of each kind at the driver's sizes (HV NMOS 4/0.6, HV PMOS 4/0.5 in a well of its own net, a 25 x 25 um cap_cmim and an npn13G2 with Nx = 10), each terminal wired to a port (the plates come down to Metal2 beside the capacitor). `tests/cases/bsdrv_devices/check.sh` draws it and runs `signoff run build/bsdrv_devices/bsdrv_devices.toml --only drc,lvs` on a configuration of this cell alone. Both checks pass, with the four devices and 13 ports matched, and lvs fails when the schematic swaps the capacitor's plates. `tests/bsdrv_devices.test` runs that check and the refusals.
-
-## Layout
-
-The layout follows.
