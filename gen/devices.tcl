@@ -213,11 +213,44 @@ proc devices::fresh {cell} {
     load $cell -silent
 }
 
+# The kit puts a Via1 on the gate contacts at both ends, with a Metal2 pad under the
+# minimum area (M2.d). Each pad is lengthened away from the channel, where nothing
+# else is drawn on Metal2. Only the top contact carries a label, and the bottom one
+# is its mirror image, unless the device has no bottom contact (BOTTOM 0). The shapes
+# are returned with the labelled pads lengthened.
+proc devices::gate_pads {name shapes {bottom 1}} {
+    variable least_m2_area
+    set result [dict create]
+    dict for {label rectangles} $shapes {
+        if {![string match G* $label]} {
+            dict set result $label $rectangles
+            continue
+        }
+        foreach rectangle $rectangles {
+            lassign $rectangle - x1 y1 x2 y2
+            set length [expr {ceil(max($y2 - $y1 + 0.15, $least_m2_area / ($x2 - $x1) + 0.01) * 200.0) / 200.0}]
+            set ends [list $y1 $y2 [expr {$y1 + $length}]]
+            if {$bottom} {lappend ends [expr {-$y2}] [expr {-$y1}] [expr {-$y1 - $length}]}
+            foreach {low high outer} $ends {
+                box values ${x1}um ${low}um ${x2}um ${high}um
+                select clear
+                select area via1
+                set found [expr {[llength [lindex [what -list] 0]] > 0}]
+                select clear
+                if {!$found} {error "$name: no gate Via1 at $x1 $low $x2 $high"}
+                box values ${x1}um [expr {min($low, $outer)}]um ${x2}um [expr {max($high, $outer)}]um
+                paint metal2
+            }
+            dict lappend result $label [list metal2 $x1 $y1 $x2 [expr {max($y2, $y1 + $length)}]]
+        }
+    }
+    return $result
+}
+
 # HV MOS
 
 # Options: guard 1 draws the kit's tap ring (a well tie for a PMOS, a substrate tie for an NMOS).
 proc devices::hv_mos {name device {options {}}} {
-    variable least_m2_area
     variable least_length
     variable least_finger
     variable marker_margin
@@ -255,27 +288,7 @@ proc devices::hv_mos {name device {options {}}} {
     set shapes [port_shapes {D* metal2 S* metal2 G* metal2 B metal1}]
     drop_labels
 
-    # The kit puts a Via1 on the gate contacts at both ends, with a Metal2 pad under the
-    # minimum area (M2.d). Each pad is lengthened away from the channel, where nothing
-    # else is drawn on Metal2. Only the top contact carries a label, and the bottom one
-    # is its mirror image.
-    dict for {label rectangles} $shapes {
-        if {![string match G* $label]} continue
-        foreach rectangle $rectangles {
-            lassign $rectangle - x1 y1 x2 y2
-            set length [expr {ceil(max($y2 - $y1 + 0.15, $least_m2_area / ($x2 - $x1) + 0.01) * 200.0) / 200.0}]
-            foreach {low high outer} [list $y1 $y2 [expr {$y1 + $length}] [expr {-$y2}] [expr {-$y1}] [expr {-$y1 - $length}]] {
-                box values ${x1}um ${low}um ${x2}um ${high}um
-                select clear
-                select area via1
-                set found [expr {[llength [lindex [what -list] 0]] > 0}]
-                select clear
-                if {!$found} {error "$name: no gate Via1 at $x1 $low $x2 $high"}
-                box values ${x1}um [expr {min($low, $outer)}]um ${x2}um [expr {max($high, $outer)}]um
-                paint metal2
-            }
-        }
-    }
+    set shapes [gate_pads $name $shapes]
 
     # Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0) and writes it
     # from the HV diffusion grown by 0.27 um, which leaves the gate contact heads of a
