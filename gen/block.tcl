@@ -12,8 +12,8 @@ namespace eval block {
     variable metals {metal1 metal2 metal3 metal4 metal5 metal6}
 
     # Half sides in microns: pads by metal level, cuts by via level
-    variable via_pad {1 0.2 2 0.2 3 0.2 4 0.2 5 0.5 6 0.82}
-    variable via_cut {1 0.2 2 0.2 3 0.2 4 0.2 5 0.31}
+    variable via_pad {5 0.5 6 0.82}
+    variable via_cut {1 0.1 2 0.1 3 0.1 4 0.1 5 0.31}
 
     variable circuit
     variable placed [dict create]
@@ -32,8 +32,9 @@ proc block::paint_box {layer x1 y1 x2 y2} {
 
 # Each finger of an LV device is a cell of its own from the kit generator, because with
 # more fingers the generator labels only some of the source and drain contacts. Source,
-# drain and gate are on their Metal2 straps, as on the HV devices. The gate contact is
-# at the top only, so that source and drain straps can leave at the bottom.
+# drain and gate are on their Metal2 straps, as on the HV devices. Without its bottom
+# gate contact the kit generator puts the tap ring too close to the gate (pSD.i, pSD.j),
+# so both contacts are drawn and only the top one is returned.
 proc block::lv_finger {name device options} {
     variable drawn_lv
     set model [dict get $device model]
@@ -49,10 +50,10 @@ proc block::lv_finger {name device options} {
     if {[info exists drawn_lv] && [dict exists $drawn_lv $cell]} {return [dict get $drawn_lv $cell]}
     devices::fresh $cell
     sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] [list \
-        w $width l $length nf 1 m 1 guard $guard botc 0 doports 1]]
+        w $width l $length nf 1 m 1 guard $guard doports 1]]
     set shapes [devices::port_shapes {D metal2 S metal2 G metal2 B metal1}]
     devices::drop_labels
-    set shapes [devices::gate_pads $name $shapes 0]
+    set shapes [devices::gate_pads $name $shapes]
 
     set terminals [dict create]
     foreach terminal {D G S} {
@@ -214,19 +215,28 @@ proc block::recipe::rect {layer net x1 y1 x2 y2} {
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-# via NET X Y FROM TO: a stack of vias between two metal levels, with their pads
-proc block::recipe::via {net x y from to} {
+# via NET X Y FROM TO ?PAD?: a stack of vias between two metal levels. Below Metal5 the
+# cuts are bare contacts (0.2 um), which the wires through them must surround, unless a
+# pad (its half side) is asked for.
+proc block::recipe::via {net x y from to {pad 0}} {
     lassign [::block::point [list $x $y] $net] x y
     if {$from > $to} {lassign [list $to $from] from to}
     if {$from < 1 || $to > 6 || $from == $to} {error "a via on $net joins metal$from to metal$to"}
     for {set level $from} {$level <= $to} {incr level} {
-        set half [dict get $::block::via_pad $level]
-        lappend ::block::shapes [list metal$level $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        set half [expr {$level >= 5 ? [dict get $::block::via_pad $level] : $pad}]
+        if {$half > 0} {
+            lappend ::block::shapes [list metal$level $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        }
     }
     for {set level $from} {$level < $to} {incr level} {
         set half [dict get $::block::via_cut $level]
         lappend ::block::shapes [list via$level $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
     }
+}
+
+# shape REFERENCE: the placed terminal shape {layer x1 y1 x2 y2}
+proc block::recipe::shape {reference} {
+    return [lindex [::block::terminal $reference] 0]
 }
 
 # rail NET LAYER Y1 Y2: across the whole block

@@ -35,7 +35,7 @@ foreach {name index} {
     device $name [column $index] [expr {$pmos_bottom + $top}] S {guard 1}
 }
 
-# RAILS
+# RAILS AND WELL TIES
 
 rail VSS metal1 0 1.2
 rail VSS metal2 0 1.2
@@ -44,6 +44,128 @@ rail VDD metal2 29.4 30.6
 for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 0.96}]} {
     via VSS $x 0.6 1 2
     via VDD $x 30.0 1 2
+}
+
+foreach {name fingers} {MNC1 1 MNC2 2 MND1 1 MND2 1 MNP 2 MNB 1 MNN2 1 MNN1 1 MNS 1 MND 1 MNE 1 MNK2 4 MNK1 4} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lassign [shape $name.B.$finger] - x1 y1 x2 y2
+        wire metal1 VSS 0.3 [list [list $name.B.$finger [expr {$y2 - 0.15}]] [list $name.B.$finger 0.6]]
+    }
+}
+foreach {name fingers} {MPC1 1 MPC2 2 MPD1 1 MPD2 1 MPP 4 MPB 1 MPN1 1 MPN2 1 MPS 1 MPD 1 MPE 1 MPK1 2 MPK2 2} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lassign [shape $name.B.$finger] - x1 y1 x2 y2
+        wire metal1 VDD 0.3 [list [list $name.B.$finger [expr {$y1 + 0.15}]] [list $name.B.$finger 30.0]]
+    }
+}
+
+# LV ROUTING
+# Sources and drains leave their straps sideways by 0.6 um, away from the gate, and run
+# on Metal2 to a Metal3 track in the channel below the NMOS or above the PMOS. Gates run
+# on Metal2 into the channel between the rows. A Metal4 column joins a net's tracks.
+
+# Metal2 from a strap's outer end to height Y, with a Via2 there; returns the column
+proc leave {reference net y {via 1}} {
+    lassign [shape $reference] - x1 y1 x2 y2
+    lassign [split $reference .] name terminal finger
+    if {$finger eq ""} {set finger 0}
+    lassign [shape $name.G.$finger] - g1 - g2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set column [expr {$centre < ($g1 + $g2) / 2.0 ? $centre - 0.6 : $centre + 0.6}]
+    if {$y < $y1} {
+        set end [expr {$y1 + 0.1}]
+        set stop [expr {$via ? $y - 0.1 : $y}]
+    } else {
+        set end [expr {$y2 - 0.1}]
+        set stop [expr {$via ? $y + 0.1 : $y}]
+    }
+    wire metal2 $net 0.2 [list [list $centre $end] [list $column $end] [list $column $stop]]
+    if {$via} {via $net $column $y 2 3}
+    return $column
+}
+
+# Metal2 from a gate pad to height Y, with a Via2 there; returns the column
+proc enter {reference net y} {
+    lassign [shape $reference] - x1 y1 x2 y2
+    set column [expr {($x1 + $x2) / 2.0}]
+    set from [expr {$y < $y1 ? $y2 - 0.1 : $y1 + 0.1}]
+    set stop [expr {$y < $y1 ? $y - 0.1 : $y + 0.1}]
+    wire metal2 $net 0.2 [list [list $column $from] [list $column $stop]]
+    via $net $column $y 2 3
+    return $column
+}
+
+proc track {net y columns} {
+    set low [expr {[tcl::mathfunc::min {*}$columns] - 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$columns] + 0.15}]
+    wire metal3 $net 0.2 [list [list $low $y] [list $high $y]]
+}
+
+# route NET COLUMN {Y REFERENCES} {Y GATES} {Y REFERENCES}: bottom, middle and top
+# channels, each joined to the Metal4 column at x = COLUMN (none if COLUMN is empty)
+proc route {net column bottom middle top} {
+    set heights {}
+    foreach part [list $bottom $middle $top] kind {leave enter leave} {
+        if {$part eq ""} continue
+        lassign $part y references
+        set columns [lmap reference $references {$kind $reference $net $y}]
+        if {$column ne ""} {
+            lappend columns $column
+            via $net $column $y 3 4
+            lappend heights $y
+        }
+        track $net $y $columns
+    }
+    if {[llength $heights] > 1} {
+        set low [expr {[tcl::mathfunc::min {*}$heights] - 0.1}]
+        set high [expr {[tcl::mathfunc::max {*}$heights] + 0.1}]
+        wire metal4 $net 0.2 [list [list $column $low] [list $column $high]]
+    }
+}
+
+set b1 1.68
+set b2 2.16
+set m1 12.96
+set m2 13.44
+set m3 13.92
+set m4 14.40
+set m6 15.36
+set t1 26.40
+
+route ckb 2.0 [list $b1 {MNC1.D}] [list $m2 {MNC2.G.0 MNC2.G.1 MPC2.G.0 MPC2.G.1}] [list $t1 {MPC1.D}]
+route ck 9.2 [list $b2 {MNC2.D.0 MNC2.D.1}] \
+    [list $m1 {MND1.G MPD1.G MNN2.G MPN1.G MNK2.G.0 MNK2.G.1 MNK2.G.2 MNK2.G.3 MPK1.G.0 MPK1.G.1}] \
+    [list $t1 {MPC2.D.0 MPC2.D.1}]
+route d1 11.3 [list $b1 {MND1.D}] [list $m2 {MND2.G MPD2.G}] [list $t1 {MPD1.D}]
+route d2 13.7 [list $b2 {MND2.D}] [list $m2 {MNP.G.0 MNP.G.1 MPP.G.0 MPP.G.1 MPP.G.2 MPP.G.3}] [list $t1 {MPD2.D}]
+route pa 23.6 [list $b1 {MNP.D.0 MNP.D.1}] [list $m2 {MNB.G MPB.G}] [list $t1 {MPP.D.0 MPP.D.1 MPP.D.2 MPP.D.3}]
+route pab 25.0 [list $b2 {MNB.D}] {} [list $t1 {MPB.D}]
+route n4 {} [list $b1 {MNN2.D MNN1.S}] {} {}
+route nd 28.0 [list $b2 {MNN1.D}] [list $m2 {MND.G MPD.G}] [list $t1 {MPN1.D MPN2.D}]
+route yb 31.5 [list $b2 {MNS.D}] [list $m3 {MNE.G MPE.G}] [list $t1 {MPS.D}]
+route n2 37.2 [list $b1 {MND.D MNE.D}] {} [list $t1 {MPE.D}]
+route n6 {} {} {} [list $t1 {MPD.D MPE.S}]
+route n7 {} [list $b1 {MNK2.D.0 MNK2.D.1 MNK2.D.2 MNK2.D.3 MNK1.S.0 MNK1.S.1 MNK1.S.2 MNK1.S.3}] {} {}
+route Y 48.6 [list $b2 {MNK1.D.0 MNK1.D.1 MNK1.D.2 MNK1.D.3}] [list $m4 {MNS.G MPS.G}] \
+    [list $t1 {MPK1.D.0 MPK1.D.1 MPK2.D.0 MPK2.D.1}]
+
+# Clock and data inputs from the west edge
+enter MNC1.G CLK $m3
+enter MPC1.G CLK $m3
+track CLK $m3 {0.15 2.5}
+enter MNN1.G A $m6
+enter MPN2.G A $m6
+foreach reference {MPK2.G.0 MPK2.G.1 MNK1.G.0 MNK1.G.1 MNK1.G.2 MNK1.G.3} {enter $reference A $m6}
+track A $m6 {0.15 56.4}
+track Y $m4 {48.6 59.85}
+
+# Supplies
+foreach {name fingers} {MNC1 1 MNC2 2 MND1 1 MND2 1 MNP 2 MNB 1 MNN2 1 MND 1 MNE 1 MNK2 4} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {leave $name.S.$finger VSS 0.6 0}
+}
+leave MNS.S VSS 0.6 0
+foreach {name fingers} {MPC1 1 MPC2 2 MPD1 1 MPD2 1 MPP 4 MPB 1 MPN1 1 MPN2 1 MPS 1 MPD 1 MPK1 2 MPK2 2} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {leave $name.S.$finger VDD 30.0 0}
 }
 
 # HV GROUP AND BOOTSTRAP
@@ -65,8 +187,8 @@ device QD 41.0 57.0
 
 # PINS
 
-pin CLK metal2 0 14.16 0.48 14.36
-pin A metal2 0 15.12 0.48 15.32
-pin Y metal2 59.52 15.6 60 15.8
+pin CLK metal3 0 13.82 0.48 14.02
+pin A metal3 0 15.26 0.48 15.46
+pin Y metal3 59.52 14.3 60 14.5
 pin VDD metal1 0 29.4 $width 30.6
 pin VSS metal1 0 0 $width 1.2
