@@ -1,7 +1,7 @@
 # Sourced by gen/block.tcl. Lengths in microns, origin at the block's lower left.
 
 set width 60.0
-set height 64.0
+set height 64.8
 size $width $height
 
 # LV ROWS
@@ -41,7 +41,7 @@ rail VSS metal1 0 1.2
 rail VSS metal2 0 1.2
 rail VDD metal1 29.4 30.6
 rail VDD metal2 29.4 30.6
-for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 0.96}]} {
+for {set x 0.6} {$x < $width - 1.5} {set x [expr {$x + 0.96}]} {
     via VSS $x 0.6 1 2
     via VDD $x 30.0 1 2
 }
@@ -168,22 +168,135 @@ foreach {name fingers} {MPC1 1 MPC2 2 MPD1 1 MPD2 1 MPP 4 MPB 1 MPN1 1 MPN2 1 MP
     for {set finger 0} {$finger < $fingers} {incr finger} {leave $name.S.$finger VDD 30.0 0}
 }
 
-# HV GROUP AND BOOTSTRAP
+# HV GROUP, BOOTSTRAP AND HBTS
+# The HV PMOS share one well on na, in abutting tap rings, and the HV NMOS sit in
+# substrate rings of their own 1.5 um further east. The MIM fills the west half above
+# the VDD rail and the HBTs sit above the HV devices.
 
+set hv_bottom 33.8
 device CBOOT 14.5 47.0
-foreach {name x} {MHC 30.5 MHGP 33.94 MHU 37.38 MHRP 40.82} {
-    lassign [outline $name {guard 1}] - bottom - top
-    device $name $x [expr {33.5 - $bottom}] N {guard 1}
+foreach {name x} {MHC 31.8 MHGP 35.24 MHU 38.68 MHRP 42.12 MHGN 46.8 MHRN 49.72} {
+    lassign [outline $name {guard 1}] - bottom
+    device $name $x [expr {$hv_bottom - $bottom}] N {guard 1}
 }
-foreach {name x} {MHGN 46.5 MHRN 49.42} {
-    lassign [outline $name {guard 1}] - bottom - top
-    device $name $x [expr {33.5 - $bottom}] N {guard 1}
+device QU 38.0 51.8
+device QD 38.0 59.45
+
+# HV ROUTING
+# Sources and drains take Via2 straight from their straps to Metal3 tracks that cross
+# the HV row. Gates run up to a channel under the HBTs.
+
+# Strap to its own tap ring, through a Via1 on a Metal1 pad under the ring's south edge
+proc tie {reference net} {
+    lassign [split $reference .] name
+    lassign [shape $name.B] - - r1 - r2
+    set ring [expr {($r1 + $r2) / 2.0}]
+    set column [leave $reference $net [expr {$ring - 0.25}] 0]
+    rect metal1 $net [expr {$column - 0.2}] [expr {$ring - 0.45}] [expr {$column + 0.2}] $r2
+    via $net $column [expr {$ring - 0.2}] 1 2
 }
 
-# HBTS
+# Via2 on a strap at height Y; returns the strap's centre
+proc tap {reference net y} {
+    lassign [shape $reference] - x1 - x2
+    set column [expr {($x1 + $x2) / 2.0}]
+    via $net $column $y 2 3
+    return $column
+}
 
-device QU 41.0 50.0
-device QD 41.0 57.0
+proc column {net x low high} {
+    wire metal4 $net 0.2 [list [list $x [expr {$low - 0.1}]] [list $x [expr {$high + 0.1}]]]
+    via $net $x $low 3 4
+    via $net $x $high 3 4
+}
+
+set na_track 35.52
+set g_track 36.00
+set nb_track 36.48
+set y_track 36.96
+set gate_g 46.96
+set gate_ck 47.44
+set gate_pab 47.92
+set pab_low 31.2
+
+# Boosted node: straps, tap rings and the MIM top plate, whose TopMetal1 lead leaves
+# the plate eastwards and comes down to Metal3 clear of the Metal5 bottom plate.
+set plate_x 29.2
+set columns [lmap reference {MHC.D MHGP.S MHU.S} {tap $reference na $na_track}]
+track na $na_track [concat $columns $plate_x]
+wire metal6 na 2.0 [list {26.0 37.0} [list $plate_x 37.0]]
+via na $plate_x 37.0 6 5
+wire metal5 na 1.0 [list [list $plate_x 37.0] [list $plate_x $na_track]]
+via na $plate_x $na_track 5 3 0.2
+foreach reference {MHC.D MHGP.S MHU.S} {tie $reference na}
+
+# Gate of XMHC and of the restore PMOS
+set columns [lmap reference {MHGP.D MHGN.D} {tap $reference g $g_track}]
+track g $g_track [concat $columns 44.5]
+set columns [lmap reference {MHC.G MHRP.G} {enter $reference g $gate_g}]
+track g $gate_g [concat $columns 44.5]
+column g 44.5 $g_track $gate_g
+
+# Clock to the HV gates, from the LV clock track
+set columns [lmap reference {MHGP.G MHGN.G MHRN.G} {enter $reference ck $gate_ck}]
+track ck $gate_ck [concat $columns 45.0]
+column ck 45.0 $m1 $gate_ck
+
+# pab from its LV column to the gate of XMHU
+column pab 25.0 $t1 $pab_low
+track pab $pab_low {25.0 39.7}
+column pab 39.7 $pab_low $gate_pab
+track pab $gate_pab [list [enter MHU.G pab $gate_pab] 39.7]
+
+# Pull-up base nb
+set columns [lmap reference {MHU.D MHRP.S MHRN.D} {tap $reference nb $nb_track}]
+track nb $nb_track [concat $columns 54.8]
+via nb 55.4 50.66 1 2
+wire metal2 nb 0.2 {{54.7 50.66} {55.45 50.66}}
+via nb 54.8 50.66 2 3
+wire metal3 nb 0.2 {{54.5 50.66} {55.1 50.66}}
+column nb 54.8 $nb_track 50.66
+
+# Output Y: HV straps, the LV column, the pull-up emitter and the pull-down collector
+set columns [lmap reference {MHRP.D MHRN.S} {tap $reference Y $y_track}]
+track Y $y_track [concat $columns 48.6 56.0]
+column Y 48.6 $m4 $y_track
+via Y 55.0 51.8 2 3
+track Y 51.8 {55.0 56.0}
+via Y 55.2 60.69 1 3
+track Y 60.69 {55.2 56.0}
+wire metal2 Y 0.2 {{54.9 60.69} {55.5 60.69}}
+column Y 56.0 $y_track 51.8
+column Y 56.0 51.8 60.69
+
+# Pull-down base n2, from its LV column
+via n2 37.2 58.31 1 3
+wire metal2 n2 0.2 {{36.9 58.31} {37.5 58.31}}
+track n2 58.31 {37.0 37.4}
+column n2 37.2 $t1 58.31
+
+# Bottom plate pa, from its LV column
+wire metal4 pa 0.2 [list [list 23.6 $t1] {23.6 34.7}]
+via pa 23.6 34.6 4 5
+
+# Supplies: XMHC source down to the VDD rail, the pull-up collector on a Metal4 column
+# from the VDD rail, the HV substrate rings and the pull-down emitter to a VSS column
+# at the east edge that joins both VSS rails.
+leave MHC.S VDD 30.0 0
+via VDD 55.2 53.04 1 3
+wire metal2 VDD 0.2 {{54.9 53.04} {55.5 53.04}}
+track VDD 53.04 {55.2 57.0}
+via VDD 57.0 30.0 2 3 0.2
+column VDD 57.0 30.0 53.04
+tie MHGN.S VSS
+wire metal1 VSS 0.2 [list [list [lindex [shape MHGN.B] 1] 34.2] {59.6 34.2}]
+rail VSS metal1 63.6 64.8
+rail VSS metal2 63.6 64.8
+for {set x 0.6} {$x < $width - 1.5} {set x [expr {$x + 0.96}]} {via VSS $x 64.2 1 2}
+wire metal2 VSS 0.3 {{38.0 59.4} {38.0 64.2}}
+foreach y {0.6 34.2 64.2} {via VSS 59.4 $y 1 3 0.2}
+wire metal4 VSS 0.2 {{59.4 0.5} {59.4 64.3}}
+foreach y {0.6 34.2 64.2} {via VSS 59.4 $y 3 4}
 
 # PINS
 
