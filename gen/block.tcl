@@ -10,6 +10,7 @@ namespace eval block {
     variable lv_models {sg13_lv_nmos sg13_lv_pmos}
     variable orientations {N 0 S 180 FN h FS v}
     variable metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    variable narrowest 0.6       ;# LV finger width from which the kit's strap vias are kept
 
     # Half sides in microns: pads by metal level, cuts by via level
     variable via_pad {5 0.5 6 0.82}
@@ -37,6 +38,7 @@ proc block::paint_box {layer x1 y1 x2 y2} {
 # so both contacts are drawn and only the top one is returned.
 proc block::lv_finger {name device options} {
     variable drawn_lv
+    variable narrowest
     set model [dict get $device model]
     set fingers [devices::whole $name $device ng 1]
     devices::single $name $device
@@ -46,14 +48,40 @@ proc block::lv_finger {name device options} {
     set guard [expr {[dict exists $options guard] ? [dict get $options guard] : 0}]
     if {$guard ni {0 1}} {error "$name: guard $guard is neither 0 nor 1"}
 
+    # Under 0.6 um the kit's Via1 on the source and drain come too close to those on the
+    # gate (V1.b, M2.b), so a narrow finger takes its Via1 on a Metal1 stub 0.75 um out.
+    # A tap ring would cross the stubs, so the finger has none and its neighbours' rings
+    # tie the substrate or well.
+    set narrow [expr {$width < $narrowest - 1e-9}]
+    if {$narrow} {set guard 0}
     set cell ogbus_${model}_[devices::nm $width]_[devices::nm $length][expr {$guard ? "_guard" : ""}]
     if {[info exists drawn_lv] && [dict exists $drawn_lv $cell]} {return [dict get $drawn_lv $cell]}
     devices::fresh $cell
     sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] [list \
-        w $width l $length nf 1 m 1 guard $guard doports 1]]
-    set shapes [devices::port_shapes {D metal2 S metal2 G metal2 B metal1}]
+        w $width l $length nf 1 m 1 guard $guard doports 1 \
+        viasrc [expr {$narrow ? 0 : 100}] viadrn [expr {$narrow ? 0 : 100}]]]
+    set strap [expr {$narrow ? "metal1" : "metal2"}]
+    set shapes [devices::port_shapes [list D $strap S $strap G metal2 B metal1]]
     devices::drop_labels
     set shapes [devices::gate_pads $name $shapes]
+    if {$narrow} {
+        foreach terminal {D S} {
+            lassign [lindex [dict get $shapes $terminal] 0] - x1 y1 x2 y2
+            set centre [expr {($y1 + $y2) / 2.0}]
+            set side [expr {$x1 + $x2 < 0 ? -1 : 1}]
+            # The pad keeps the Metal1 space (M1.b) from the contact strip, so that the
+            # two leave no notch where the strip is taller than the link.
+            set via [expr {$side * 0.75}]
+            set inner [expr {$side < 0 ? $x1 : $x2}]
+            paint_box metal1 [expr {min($inner, $via)}] [expr {$centre - 0.08}] [expr {max($inner, $via)}] [expr {$centre + 0.08}]
+            paint_box metal1 [expr {min($inner + $side * 0.3, $via + $side * 0.2)}] [expr {$centre - 0.15}] \
+                [expr {max($inner + $side * 0.3, $via + $side * 0.2)}] [expr {$centre + 0.15}]
+            set strap [list metal2 [expr {$via - 0.1}] [expr {$centre - 0.375}] [expr {$via + 0.1}] [expr {$centre + 0.375}]]
+            paint_box {*}$strap
+            paint_box via1 [expr {$via - 0.1}] [expr {$centre - 0.1}] [expr {$via + 0.1}] [expr {$centre + 0.1}]
+            dict set shapes $terminal [list $strap]
+        }
+    }
 
     set terminals [dict create]
     foreach terminal {D G S} {

@@ -46,7 +46,8 @@ for {set x 0.6} {$x < $width - 1.5} {set x [expr {$x + 0.96}]} {
     via VDD $x 30.0 1 2
 }
 
-foreach {name fingers} {MNC1 1 MNC2 2 MND1 1 MND2 1 MNP 2 MNB 1 MNN2 1 MNN1 1 MNS 1 MND 1 MNE 1 MNK2 4 MNK1 4} {
+# XMND1 and XMNS are too narrow for a ring of their own (see gen/block.tcl).
+foreach {name fingers} {MNC1 1 MNC2 2 MND2 1 MNP 2 MNB 1 MNN2 1 MNN1 1 MND 1 MNE 1 MNK2 4 MNK1 4} {
     for {set finger 0} {$finger < $fingers} {incr finger} {
         lassign [shape $name.B.$finger] - x1 y1 x2 y2
         wire metal1 VSS 0.3 [list [list $name.B.$finger [expr {$y2 - 0.15}]] [list $name.B.$finger 0.6]]
@@ -64,14 +65,20 @@ foreach {name fingers} {MPC1 1 MPC2 2 MPD1 1 MPD2 1 MPP 4 MPB 1 MPN1 1 MPN2 1 MP
 # on Metal2 to a Metal3 track in the channel below the NMOS or above the PMOS. Gates run
 # on Metal2 into the channel between the rows. A Metal4 column joins a net's tracks.
 
-# Metal2 from a strap's outer end to height Y, with a Via2 there; returns the column
+# Metal2 from a strap's outer end to height Y, with a Via2 there; returns the column.
+# A strap clear of the gate pad runs straight.
 proc leave {reference net y {via 1}} {
     lassign [shape $reference] - x1 y1 x2 y2
     lassign [split $reference .] name terminal finger
     if {$finger eq ""} {set finger 0}
     lassign [shape $name.G.$finger] - g1 - g2
     set centre [expr {($x1 + $x2) / 2.0}]
-    set column [expr {$centre < ($g1 + $g2) / 2.0 ? $centre - 0.6 : $centre + 0.6}]
+    set gate [expr {($g1 + $g2) / 2.0}]
+    if {abs($centre - $gate) >= 0.5} {
+        set column $centre
+    } else {
+        set column [expr {$centre < $gate ? $centre - 0.6 : $centre + 0.6}]
+    }
     if {$y < $y1} {
         set end [expr {$y1 + 0.1}]
         set stop [expr {$via ? $y - 0.1 : $y}]
@@ -95,9 +102,10 @@ proc enter {reference net y} {
     return $column
 }
 
+# At least 0.8 um long, for the Metal3 area (M3.d)
 proc track {net y columns} {
     set low [expr {[tcl::mathfunc::min {*}$columns] - 0.15}]
-    set high [expr {[tcl::mathfunc::max {*}$columns] + 0.15}]
+    set high [expr {max([tcl::mathfunc::max {*}$columns] + 0.15, $low + 0.8)}]
     wire metal3 $net 0.2 [list [list $low $y] [list $high $y]]
 }
 
