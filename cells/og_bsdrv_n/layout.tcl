@@ -283,9 +283,11 @@ wire metal2 n2 0.2 {{36.9 58.31} {37.5 58.31}}
 track n2 58.31 {37.0 37.4}
 column n2 37.2 $t1 58.31
 
-# Bottom plate pa, from its LV column
-wire metal4 pa 0.2 [list [list 23.6 $t1] {23.6 34.7}]
-via pa 23.6 34.6 4 5
+# Bottom plate pa, from its LV column. The Via4 sits on a Metal5 lead south of the
+# plate, because Magic's rules refuse a Via4 on the bottom plate itself (MIM.i).
+wire metal4 pa 0.2 [list [list 23.6 $t1] {23.6 32.7}]
+via pa 23.6 32.6 4 5
+wire metal5 pa 1.0 {{23.6 32.6} {23.6 34.4}}
 
 # Supplies: XMHC source down to the VDD rail, the pull-up collector on a Metal4 column
 # from the VDD rail, the HV substrate rings and the pull-down emitter to a VSS column
