@@ -1,4 +1,6 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/block.tcl CELL
+# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#     gen/block.tcl CELL [RECIPE [NETLIST [FOLDER]]]
+# The defaults are cells/CELL/layout.tcl, build/xschem/CELL.spice and build (for mag/ and gds/).
 
 # Exit directly, because Magic's quit ends with status 0.
 proc stop {message} {
@@ -172,7 +174,7 @@ proc block::recipe::size {width height} {
 # outline NAME: bounds of the device's cell (of one finger) as drawn, before placing
 proc block::recipe::outline {name {options {}}} {
     variable ::block::circuit
-    if {![dict exists $circuit devices $name]} {error "the recipe asks for $name, which the netlist does not hold"}
+    if {![dict exists $circuit devices $name]} {error "the recipe places $name, which the netlist does not hold"}
     set device [dict get $circuit devices $name]
     if {[dict get $device model] in $::block::lv_models} {
         return [dict get [::block::lv_finger $name $device $options] bounds]
@@ -283,14 +285,20 @@ proc block::recipe::pin {name layer x1 y1 x2 y2} {
 
 if {[catch {
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set cell [lindex $argv end]
+    set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
+    if {[llength $arguments] < 1 || [llength $arguments] > 4} {error "usage: gen/block.tcl CELL \[RECIPE \[NETLIST \[FOLDER\]\]\]"}
+    lassign $arguments cell recipe netlist output
+    if {$recipe eq ""} {set recipe [file join $root cells $cell layout.tcl]}
+    if {$netlist eq ""} {set netlist [file join $root build xschem $cell.spice]}
+    if {$output eq ""} {set output [file join $root build]}
+    foreach name {recipe netlist output} {set $name [file normalize [set $name]]}
     source [file join $root cells library.tcl]
     source [file join $root gen devices.tcl]
     dict set devices::terminals sg13_lv_nmos {D G S B}
     dict set devices::terminals sg13_lv_pmos {D G S B}
 
     if {[ogbus::field $cell kind] ne "block"} {error "$cell is not a block cell"}
-    set block::circuit [devices::read [file join $root build xschem $cell.spice] $cell]
+    set block::circuit [devices::read $netlist $cell]
     set ports [dict get $block::circuit ports]
     if {$ports ne [ogbus::port_order $cell]} {
         error "$cell: the netlist ports '$ports' differ from cells/library.tcl '[ogbus::port_order $cell]'"
@@ -298,7 +306,6 @@ if {[catch {
 
     # RECIPE
 
-    set recipe [file join $root cells $cell layout.tcl]
     if {![file readable $recipe]} {error "$cell: no recipe at $recipe"}
     namespace eval block::recipe [list source $recipe]
     set missing {}
@@ -309,8 +316,8 @@ if {[catch {
     if {$block::size eq ""} {error "$cell: the recipe gives no size"}
 
     # Every placed terminal with its net and its bounds, to write the recipe's wires against
-    file mkdir [file join $root build mag]
-    set channel [open [file join $root build mag $cell.terminals] w]
+    file mkdir [file join $output mag]
+    set channel [open [file join $output mag $cell.terminals] w]
     dict for {name entry} $block::placed {
         set device [dict get $block::circuit devices $name]
         set nets [devices::nets $device]
@@ -394,10 +401,10 @@ if {[catch {
     }
     puts "gen/block.tcl: $cell is $width x $height um, Magic DRC errors: $errors"
 
-    foreach folder {mag gds} {file mkdir [file join $root build $folder]}
-    cd [file join $root build mag]
+    foreach folder {mag gds} {file mkdir [file join $output $folder]}
+    cd [file join $output mag]
     save $cell
-    set gds [file join $root build gds $cell.gds]
+    set gds [file join $output gds $cell.gds]
     file delete $gds
     gds write $gds
     if {![file exists $gds]} {error "Magic wrote no $gds"}
