@@ -160,12 +160,12 @@ route Y 48.6 [list $b2 {MNK1.D.0 MNK1.D.1 MNK1.D.2 MNK1.D.3}] [list $m4 {MNS.G M
 # Clock and data inputs from the west edge
 enter MNC1.G CLK $m3
 enter MPC1.G CLK $m3
-track CLK $m3 {0.15 2.5}
+track CLK $m3 {0.25 2.5}
 enter MNN1.G A $m6
 enter MPN2.G A $m6
 foreach reference {MPK2.G.0 MPK2.G.1 MNK1.G.0 MNK1.G.1 MNK1.G.2 MNK1.G.3} {enter $reference A $m6}
-track A $m6 {0.15 56.4}
-track Y $m4 {48.6 59.85}
+track A $m6 {0.25 56.4}
+track Y $m4 {48.6 59.75}
 
 # Supplies
 foreach {name fingers} {MNC1 1 MNC2 2 MND1 1 MND2 1 MNP 2 MNB 1 MNN2 1 MND 1 MNE 1 MNK2 4} {
@@ -258,12 +258,11 @@ track pab $gate_pab [list [enter MHU.G pab $gate_pab] 39.7]
 
 # Pull-up base nb
 set columns [lmap reference {MHU.D MHRP.S MHRN.D} {tap $reference nb $nb_track}]
-track nb $nb_track [concat $columns 54.8]
-via nb 55.4 50.66 1 2
-wire metal2 nb 0.2 {{54.7 50.66} {55.45 50.66}}
-via nb 54.8 50.66 2 3
-wire metal3 nb 0.2 {{54.5 50.66} {55.1 50.66}}
-column nb 54.8 $nb_track 50.66
+track nb $nb_track $columns
+via nb 41.0 50.66 1 3
+wire metal2 nb 0.2 {{40.7 50.66} {41.3 50.66}}
+wire metal3 nb 0.2 {{40.7 50.66} {41.3 50.66}}
+column nb 41.0 $nb_track 50.66
 
 # Output Y: HV straps, the LV column, the pull-up emitter and the pull-down collector
 set columns [lmap reference {MHRP.D MHRN.S} {tap $reference Y $y_track}]
