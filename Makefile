@@ -9,6 +9,8 @@ DRIVERS := og_bsdrv_n
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(DRIVERS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
+DRIVER_LAYOUTS := $(DRIVERS:%=build/gds/%.gds)
+DRIVER_LEFS := $(DRIVERS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(REFERENCES:%=build/extracted/%.spice) $(BENCH_CELLS:%=build/extracted/%.spice)
 DIGESTS := $(EXTRACTED:%=%.md5)
 LIBS := $(CORNERS:%=build/lib/ogbus_%.lib)
@@ -23,7 +25,7 @@ GENERATOR := gen/ogbus.tcl gen/layout.tcl gen/netlist.tcl tech/template.tcl cell
 all: build/tech/template.tcl netlists layouts extracted liberty verilog block
 
 netlists: $(NETLISTS)
-layouts: $(LAYOUTS) $(LEFS)
+layouts: $(LAYOUTS) $(LEFS) $(DRIVER_LAYOUTS) $(DRIVER_LEFS)
 extracted: $(EXTRACTED)
 liberty: $(LIBS)
 verilog: $(VERILOG)
@@ -47,6 +49,20 @@ build/gds/%.gds build/lef/magic/%.lef &: build/xschem/%.spice cells/$$*/layout.t
 
 build/lef/%.lef: build/lef/magic/%.lef gen/lef.tcl
 	tclsh gen/lef.tcl $< $@
+
+# og_bsdrv_n is a block, drawn by gen/block.tcl with its device cells kept in the GDS.
+BSDRV_N_VIEWS := build/gds/og_bsdrv_n.gds build/mag/og_bsdrv_n.mag build/mag/og_bsdrv_n.terminals \
+	build/lef/magic/og_bsdrv_n.lef build/lef/og_bsdrv_n.lef
+build/gds/og_bsdrv_n.gds build/lef/magic/og_bsdrv_n.lef &: build/xschem/og_bsdrv_n.spice \
+		cells/og_bsdrv_n/layout.tcl gen/block.tcl gen/devices.tcl gen/npn13g2.py
+	@rm -f $(BSDRV_N_VIEWS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) gen/block.tcl og_bsdrv_n < /dev/null > build/og_bsdrv_n.magic.log 2>&1 \
+		&& grep -q '^gen/block.tcl: og_bsdrv_n written$$' build/og_bsdrv_n.magic.log \
+		|| { tail -n 20 build/og_bsdrv_n.magic.log; rm -f $(BSDRV_N_VIEWS); exit 1; }
+	@grep -a '^gen/block.tcl' build/og_bsdrv_n.magic.log
+
+build/lef/og_bsdrv_n.lef: build/lef/magic/og_bsdrv_n.lef gen/lef.tcl
+	tclsh gen/lef.tcl $< $@ gen/block.tcl
 
 # One extraction run for all cells, because signoff's runs share a work folder.
 $(EXTRACTED) &: $(LAYOUTS) $(NETLISTS) signoff/ogbus.toml
@@ -107,8 +123,8 @@ block-timing: build/block/6_final.odb $(LIBS)
 	tclsh tools/block_timing.tcl reports/block_timing.md $(CORNERS)
 
 # Copy the built views over the committed ones after a deliberate change.
-views: $(LEFS) build/tech/template.tcl $(LIBS) $(VERILOG)
-	cp $(LEFS) lef/
+views: $(LEFS) $(DRIVER_LEFS) build/tech/template.tcl $(LIBS) $(VERILOG)
+	cp $(LEFS) $(DRIVER_LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp build/tech/template.tcl tech/template.tcl

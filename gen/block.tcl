@@ -1,6 +1,6 @@
 # Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #     gen/block.tcl CELL [RECIPE [NETLIST [FOLDER]]]
-# The defaults are cells/CELL/layout.tcl, build/xschem/CELL.spice and build (for mag/ and gds/).
+# The defaults are cells/CELL/layout.tcl, build/xschem/CELL.spice and build (for mag/, gds/ and lef/magic/).
 
 # Exit directly, because Magic's quit ends with status 0.
 proc stop {message} {
@@ -401,13 +401,20 @@ if {[catch {
     }
     puts "gen/block.tcl: $cell is $width x $height um, Magic DRC errors: $errors"
 
-    foreach folder {mag gds} {file mkdir [file join $output $folder]}
+    foreach folder {mag gds lef/magic} {file mkdir [file join $output $folder]}
     cd [file join $output mag]
     save $cell
     set gds [file join $output gds $cell.gds]
-    file delete $gds
+    set lef [file join $output lef magic $cell.lef]
+    file delete $gds $lef
     gds write $gds
-    if {![file exists $gds]} {error "Magic wrote no $gds"}
+
+    # The LEF is written here, while the device cells are in memory, because the saved
+    # .mag holds only the top cell.
+    lef write $lef
+    foreach view [list $gds $lef] {
+        if {![file exists $view]} {error "Magic wrote no $view"}
+    }
     puts "gen/block.tcl: $cell written"
 } message]} {
     stop $message
