@@ -343,6 +343,35 @@ test stress-continuation {device lines continued with +} -body {
     list [bsdrv_test::figures $lines lv_stress_v ic_peak_ma_per_emitter] [lrange [bsdrv_test::line $lines hbt XQU] 6 9]
 } -result {{1.6000 4.0000} {ic_ma_per_emitter 4.0000 nx 5}}
 
+# Device lines as signoff writes an extracted netlist, with parasitic C and R lines
+namespace eval bsdrv_test {
+    variable extracted {
+        {X0 n1 CLK VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0}
+        {X1 na CLK VSS VSS sg13_hv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.6u pre_layout=0}
+        {XQD Y n2 VSS VSS npn13g2 nx=10}
+        {XQU VDD nb Y VSS npn13g2 nx=5}
+        {Cw0 CLK VDD 1.1694e-16}
+        {Rw0 n1 n2 12.5}
+    }
+}
+
+test stress-extracted {an extracted netlist, its C and R lines skipped} -body {
+    set lines [bsdrv_test::stress $bsdrv_test::extracted {v(xdut.n1) {0 1.6 0} i(@q.xdut.xqu.qnpn13g2[ic]) {0 20e-3 0}}]
+    list [bsdrv_test::figures $lines lv_stress_v hv_stress_v ic_peak_ma_per_emitter] [lrange [bsdrv_test::line $lines hbt XQU] 6 9]
+} -result {{1.6000 1.2000 4.0000} {ic_ma_per_emitter 4.0000 nx 5}}
+
+test stress-extracted-c-garbled {a C line without its value fails} -body {
+    bsdrv_test::stress [lreplace $bsdrv_test::extracted 4 4 {Cw0 CLK VDD}] {}
+} -returnCodes error -result {exit 1: measure.tcl: garbled line: Cw0 CLK VDD}
+
+test stress-extracted-r-garbled {an R line whose value is not a number fails} -body {
+    bsdrv_test::stress [lreplace $bsdrv_test::extracted 5 5 {Rw0 n1 n2 n3}] {}
+} -returnCodes error -result {exit 1: measure.tcl: garbled line: Rw0 n1 n2 n3}
+
+test stress-extracted-device-garbled {an extracted MOS line short of a terminal fails} -body {
+    bsdrv_test::stress [lreplace $bsdrv_test::extracted 0 0 {X0 n1 CLK VSS sg13_lv_nmos ad=0.34p w=1u l=0.13u pre_layout=0}] {}
+} -returnCodes error -result {exit 1: measure.tcl: X0: 3 terminals}
+
 test stress-port-mapped {ports joined to other nets by the xdut line} -body {
     set waves [dict merge $bsdrv_test::hbt_waves {v(ck) {0 1.2 0} v(out) {1.2 -0.1 1.2} v(clk) {} v(y) {} v(vss) {}}]
     set lines [bsdrv_test::stress $bsdrv_test::devices $waves "xdut CK OUT VDD 0 og_stress"]

@@ -155,7 +155,8 @@ proc read_raw {path} {
 
 # DEVICES OF THE DRIVER
 # Joins continuation lines, then lists each device of the subcircuit as
-# {name kind nets parameters}. kind is the model or subcircuit name.
+# {name kind nets parameters}. kind is the model or subcircuit name. The netlist is
+# the schematic's or an extracted one, with parasitic R and C lines.
 proc read_devices {netlist cell} {
     set lines {}
     foreach line [split $netlist \n] {
@@ -182,6 +183,14 @@ proc read_devices {netlist cell} {
             return [list $ports $devices]
         }
         if {$first eq "" || [string index $first 0] in {* .}} continue
+
+        # Parasitics of an extracted netlist carry no stress limit.
+        if {[string index $first 0] in {c r}} {
+            if {[llength $words] < 4 || ![regexp -nocase {^[0-9.]+(e[-+]?[0-9]+)?[a-z]*$} [lindex $words 3]]} {
+                fail "garbled line: $line"
+            }
+            continue
+        }
 
         set nets {}
         set parameters {}
