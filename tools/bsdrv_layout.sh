@@ -19,7 +19,7 @@ if ! magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-s
 fi
 grep -a '^gen/block.tcl' "$folder/block.log"
 
-# The driver is not in signoff/ogbus.toml yet, so it is judged here with a configuration of its own.
+# A configuration of the driver alone, so that drc and lvs run without the library's other checks.
 cat > "$config" <<TOML
 kind = "cells"
 kit = "ihp-sg13g2"
