@@ -284,7 +284,57 @@ In `.ci/run` at commit 9d0ed30, on a fresh clone with an empty HOME, the whole r
 
 ## Layout
 
-The layout follows.
+og_bsdrv_n is drawn as a block by `gen/block.tcl` from its schematic netlist and the recipe `cells/og_bsdrv_n/layout.tcl`. `make` draws it with the other layouts and writes `build/gds/og_bsdrv_n.gds` and `build/lef/og_bsdrv_n.lef`. A refusal of the generator stops make. The block is a `[[cell]]` of `signoff/ogbus.toml` with `row = false`, so signoff judges its layout, LEF and extracted netlist, and the spec rows run on that netlist. `built` stays 0 in `cells/library.tcl` until the driver has its Liberty and Verilog, because it would otherwise be characterised.
+
+### Floorplan
+
+The block is 60.0 x 64.8 um (3888 um2), both sides on the 0.48 um grid. From the bottom up:
+
+| y (um) | Contents |
+|---|---|
+| 0 to 1.2 | VSS rail, Metal1 and Metal2 joined by Via1 |
+| 1.2 to 4.6 | Metal3 tracks for NMOS sources and drains (1.68 and 2.16) |
+| 4.6 to 12.5 | NMOS row, 23 columns of 2.45 um, tops aligned so that the gates face up |
+| 12.5 to 17.5 | gate channel, with the P and N gates of a column joined on Metal2, Metal3 tracks at 12.96 to 15.36, the CLK and A pins at the west edge and the Y pin at the east edge |
+| 17.5 to 25.4 | PMOS row, turned over (S) so that its gates face down |
+| 25.4 to 29.4 | Metal3 track for PMOS sources and drains (26.40) |
+| 29.4 to 30.6 | VDD rail, Metal1 and Metal2 |
+| 31.0 to 33.8 | Metal3 track carrying pab east to XMHU |
+| 33.8 to 46.5 | HV group, with XMHC, XMHGP, XMHU and XMHRP in abutting tap rings that form one n-well on na, and XMHGN and XMHRN in substrate rings 1.5 um further east, crossed by Metal3 tracks for na, g, nb and Y |
+| 33.9 to 60.1 | XCBOOT at the west (x 1.4 to 27.6) |
+| 46.5 to 48.5 | channel for the HV gates (g, ck, pab) |
+| 48.5 to 63.2 | XQU above XQD (x 34.7 to 57.9) |
+| 63.6 to 64.8 | second VSS rail |
+
+The LV columns follow the schematic's stages from west to east (clock buffers, delay, the bottom-plate driver XMPP/XMNP, pab, the NAND, yb, the NOR and the static NAND on Y). Their sources and drains leave the straps 0.6 um sideways and run on Metal2 to the tracks, and a Metal4 column at a fixed x joins each net's tracks in the three channels. XMHC's source reaches the VDD rail on Metal2, and a Metal4 column at x = 57.0 takes VDD up to the collector of XQU. A Metal4 column at x = 59.4 joins both VSS rails, the HV substrate rings and the emitter of XQD.
+
+The boosted nodes are kept to the HV group. The top plate leaves XCBOOT on a TopMetal1 lead 2 um wide and about 3 um long and comes down at x = 29.2, clear of the Metal5 bottom plate, to a Metal3 track of about 10 um across the three na straps. The HV PMOS rings are tied to na through Via1 on their south edges. nb is a Metal3 track of 11 um over the HV straps and a Metal4 column of 14 um up to the middle of XQU's base strip. The bottom plate pa is reached through a Metal5 lead south of the plate, because Magic's rules refuse a Via4 on the plate itself (MIM.i). No LV device shares a well with na, nb or g. The LV PMOS wells are on VDD and end at y = 25.4, about 8 um below the HV well.
+
+### Generator
+
+`gen/block.tcl` runs in Magic batch mode like `gen/ogbus.tcl`:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/block.tcl og_bsdrv_n
+
+Optional arguments after the cell give another recipe, netlist and output folder, which the tests use. It reads `build/xschem/og_bsdrv_n.spice` (`gen/netlist.sh og_bsdrv_n`), checks its ports against `cells/library.tcl` and sources the recipe, which is plain Tcl with these commands:
+
+| Command | Draws |
+|---|---|
+| `size W H` | the block outline (FIXED_BBOX) |
+| `device NAME X Y ?ORIENTATION? ?OPTIONS?` | the netlist device NAME at X, Y in N, S, FN or FS, with `guard 1` for a tap ring and `pitch` between LV fingers |
+| `outline NAME ?OPTIONS?` | nothing, it returns the bounds of the device's cell before it is placed |
+| `shape NAME.TERMINAL.FINGER` | nothing, it returns a placed terminal's shape |
+| `wire LAYER NET WIDTH POINTS` | Manhattan segments with square ends |
+| `rect LAYER NET X1 Y1 X2 Y2` | a rectangle |
+| `via NET X Y FROM TO ?PAD?` | a stack of vias between two metal levels |
+| `rail NET LAYER Y1 Y2` | a rectangle across the whole block |
+| `pin NAME LAYER X1 Y1 X2 Y2` | a rectangle with the port's label |
+
+A point or coordinate may be a terminal reference such as `MNC1.D` or `MPP.G.3`, which stands for the centre of that terminal's shape. A wire, rectangle or via that ends on a terminal of another net is refused. The run also refuses a netlist device that the recipe does not place, a device placed twice or missing from the netlist, a port without a pin and a pin that is no port. Every refusal exits with status 1.
+
+LV devices are drawn by the kit's Magic generator, one cell per finger, each with a tap ring and with gate contacts at both ends. Source, drain and gate come out on Metal2 straps as on the HV devices, and the gate pads are lengthened for M2.d by the proc that `gen/devices.tcl` shares with its HV devices. Fingers under 0.6 um (XMND1 at 0.5 um and XMNS at 0.3 um) have no ring. The kit's Via1 on their source and drain came too close to the gate vias (V1.b, M2.b), so each takes its Via1 on a Metal1 stub 0.75 um out, where a ring would cross it. Their neighbours' rings tie the substrate. HV MOS, the MIM and the npn13G2 come from `gen/devices.tcl`, described below.
+
+The device cells stay as subcells, so that the ThickGateOx hints of the HV cells and the read-only npn13G2 reach the GDS. The run writes `build/gds/og_bsdrv_n.gds`, `build/mag/og_bsdrv_n.mag` (the top cell only, because device cells are never saved as .mag), `build/lef/magic/og_bsdrv_n.lef` and `build/mag/og_bsdrv_n.terminals`, which lists every placed terminal with its net and shape for writing the recipe's wires. The LEF is written in the same Magic run, while the device cells are still in memory, because a LEF from the saved .mag would lack them. `gen/lef.tcl` then gives it the project's header and FOREIGN line and leaves the supply pins of a block as Magic wrote them (no SHAPE ABUTMENT, which only row cells' rails get).
 
 ### Device cells
 
@@ -301,3 +351,49 @@ Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0). It writes the
 Magic's own rules flag the read-only npn13G2 (CntB.b, CntB.h1, LU.d) and the TopMetal1 lead where it leaves the capacitor (MIM.e). The kit's KLayout deck passes both, and signoff judges the layout with that deck.
 
 The test cell `tests/cases/bsdrv_devices` holds one device of each kind at the driver's sizes (HV NMOS 4/0.6, HV PMOS 4/0.5 in a well of its own net, a 25 x 25 um cap_cmim and an npn13G2 with Nx = 10), each terminal wired to a port (the plates come down to Metal2 beside the capacitor). `tests/cases/bsdrv_devices/check.sh` draws it and runs `signoff run build/bsdrv_devices/bsdrv_devices.toml --only drc,lvs` on a configuration of this cell alone. Both checks pass, with the four devices and 13 ports matched, and lvs fails when the schematic swaps the capacitor's plates. `tests/bsdrv_devices.test` runs that check and the refusals.
+
+### Sign-off of the layout
+
+`signoff run signoff/ogbus.toml` judges og_bsdrv_n with the row cells. At commit d1f38f6 it passed every drawn check of the driver:
+
+| Check | Result for og_bsdrv_n |
+|---|---|
+| drc | no violation in the kit's KLayout deck (density and antenna rules not run, as signoff notes) |
+| lvs | 35 devices and 5 ports match, ports in the configuration's order |
+| pex | 245.8 fF of wiring capacitance, no resistors (parasitics "c") |
+| lef | 60 by 64.8 um, 5 pins, no metal outside a PIN or OBS |
+| original | differs from all 168 kit cells |
+
+Its logic, liberty and arcs items stay open, because it has no Verilog or Liberty yet. Magic's own DRC reports 65 errors, all of kinds that the device test cell shows too and the kit's deck accepts: CntB.b, CntB.h1 and LU.d inside the read-only npn13G2, and MIM.e where the TopMetal1 lead leaves the capacitor. `tests/cases/bsdrv_devices/marker.py` finds every HV device of the block inside ThickGateOx.
+
+Of the 245.8 fF, 20.3 fF is on na, 14.0 fF on nb and 12.9 fF on g, the extracted coupling to every other net summed.
+
+`tools/bsdrv_layout.sh` draws the driver and runs drc and lvs on a configuration of the driver alone under build/bsdrv_layout. `tests/block.test` (about 25 s, 36 CPU-s) runs it and covers the generator's refusals (an unplaced device, a device the netlist lacks, a device placed twice, a wire onto another net's terminal, a missing pin, a missing recipe, a row cell), the marker check, and an LVS fail on a recipe without the TopMetal1-to-Metal5 via that joins the top plate to na.
+
+### Spec rows on the layout
+
+Once the layout exists, signoff runs the driver's benches on its extracted netlist (`build/signoff/ogbus/spec/BENCH/POINT/cells.spice`). The MOS devices come out as X lines with the kit's models and `ad`, `pd`, `as`, `ps` and `pre_layout=0`, the HBTs as `XQU VDD nb Y VSS npn13g2 nx=10` under their schematic names, and the wiring as C lines between nets. The stress post script skips the C and R lines and refuses one it cannot read. `tests/bsdrv_measure.test` covers both.
+
+The same run at commit d1f38f6 met every row at all three corners, with these worst figures:
+
+| Row | Limit | Worst on the layout | Where | Schematic |
+|---|---|---|---|---|
+| bsdrv_n_swing | at least 95 % | 99.1543 % | slow_1p08V_125C, 1 pF | 99.4659 % |
+| bsdrv_n_boost | at least 0.5 V | 0.7053 V | slow_1p08V_125C, 1 pF | 0.7199 V |
+| bsdrv_n_stop_swing | at least 90 % | 99.1407 % | slow_1p08V_125C, 1 pF | 99.4583 % |
+| bsdrv_n_lv_stress | at most 1.65 V | 1.457 V | fast_1p32V_m40C, 0.2 pF | 1.534 V |
+| bsdrv_n_hv_stress | at most 3.3 V | 2.4382 V | fast_1p32V_m40C, 0.2 pF | 2.5082 V |
+| bsdrv_n_veb_reverse | at most 1.0 V | 0.3842 V | fast_1p32V_m40C, 0.2 pF | 0.4942 V |
+| bsdrv_n_vce | at most 1.4 V | 1.3527 V | typ_1p20V_25C, 0.2 pF | 1.3598 V |
+| bsdrv_n_ic_per_emitter | at most 3.5 mA | 2.1805 mA | fast_1p32V_m40C, 1 pF | 2.4169 mA |
+| bsdrv_n_fmax (stretch) | at least 500 MHz | 300 MHz, missed (600 typical, 900 fast) | slow_1p08V_125C, 1 pF | 300 MHz, missed |
+
+The stress rows are taken at 1.32 V at every corner, as on the schematic. The schematic column repeats the worst figures of the section "Spec rows on the schematic". The least boost is 15 mV (2 %) lower than on the schematic and still 0.2 V over its limit. The stress figures are lower on the layout than on the schematic. We have not traced which device or net makes the difference.
+
+The whole run took 128 s (662 CPU-s) under `taskset -c 2-7`, with the spec benches, and the schematic items no longer appear in its report. `make bsdrv-schematic` still runs the benches on the schematic.
+
+### Left to do
+
+- The bootstrap-contact fault. Its patch can remove the line `via na $plate_x 37.0 6 5` of the recipe, which `tests/block.test` already shows LVS to catch, and it needs its two `[[fault]]` entries for the swing and boost rows.
+- The Liberty and Verilog of the driver, after which `built` can be turned on in `cells/library.tcl`.
+- The area row against sg13g2_buf_16. The MIM takes 686 um2 of the 3888 um2. A tap ring on every LV finger costs most of the LV rows' area, and the space east of XCBOOT above the HV group is partly empty.
