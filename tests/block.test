@@ -56,7 +56,7 @@ proc block_test::variant {what from to} {
     return [list $status [lsearch -all -inline -not $lines {gen/block.tcl: DRC *}] $folder]
 }
 
-block_test::run gen/netlist.sh $block_test::cell
+block_test::run make --no-print-directory -s build/xschem/$block_test::cell.spice
 
 # REFUSALS
 

@@ -9,7 +9,9 @@ config=$folder/$cell.toml
 mkdir -p "$folder"
 rm -f "build/gds/$cell.gds" "$config"
 
-gen/netlist.sh $cell
+# Through make, because gen/netlist.sh removes the netlist first and tests that read it
+# run alongside this script.
+make --no-print-directory -s build/xschem/$cell.spice
 if ! magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
         gen/block.tcl $cell < /dev/null > "$folder/block.log" 2>&1 \
         || ! grep -q "^gen/block.tcl: $cell written\$" "$folder/block.log"; then
