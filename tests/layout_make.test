@@ -103,4 +103,40 @@ test layout-uncaught-error {a generator that stops before its catch fails make a
     file delete -force $tree
 } -result {0 {1 {}}}
 
+# DRIVER BLOCK
+
+# A driver recipe that leaves XQU unplaced, in a tree with the driver's netlist and views
+proc layout_make_test::refuse_block {tree} {
+    variable root
+    foreach view {xschem/og_bsdrv_n.spice gds/og_bsdrv_n.gds lef/magic/og_bsdrv_n.lef lef/og_bsdrv_n.lef} {
+        file mkdir [file dirname $tree/build/$view]
+        exec cp -a $root/build/$view $tree/build/$view
+    }
+    set recipe [file join $tree cells og_bsdrv_n layout.tcl]
+    set channel [open $recipe]
+    set text [read $channel]
+    close $channel
+    if {[string first "device QU 38.0 51.8\n" $text] < 0} {error "the recipe places no QU at 38.0 51.8"}
+    set channel [open $recipe w]
+    puts -nonewline $channel [string map [list "device QU 38.0 51.8\n" ""] $text]
+    close $channel
+}
+
+test layout-block-refused {a refused driver recipe fails make and removes the driver's views} -setup {
+    set tree [layout_make_test::copy]
+    layout_make_test::refuse_block $tree
+} -body {
+    set status [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C $tree build/gds/og_bsdrv_n.gds build/lef/og_bsdrv_n.lef 2>@1}]
+    set left [lmap view {gds/og_bsdrv_n.gds lef/magic/og_bsdrv_n.lef lef/og_bsdrv_n.lef} {
+        expr {[file exists $tree/build/$view] ? $view : [continue]}
+    }]
+    set channel [open $tree/build/og_bsdrv_n.magic.log]
+    set lines [lsearch -all -inline [split [read $channel] \n] {gen/block.tcl: og_bsdrv_n:*}]
+    close $channel
+    list $status $left $lines
+} -cleanup {
+    file delete -force $tree
+} -result {1 {} {{gen/block.tcl: og_bsdrv_n: the recipe does not place QU}}}
+
 cleanupTests
