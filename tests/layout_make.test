@@ -105,12 +105,17 @@ test layout-uncaught-error {a generator that stops before its catch fails make a
 
 # DRIVER BLOCK
 
-# A driver recipe that leaves XQU unplaced, in a tree with the driver's netlist and views
+# A driver recipe that leaves XQU unplaced, in a tree with the driver's netlist and
+# older views. The views are stand-ins, because tests/block.test redraws the built ones.
 proc layout_make_test::refuse_block {tree} {
     variable root
-    foreach view {xschem/og_bsdrv_n.spice gds/og_bsdrv_n.gds lef/magic/og_bsdrv_n.lef lef/og_bsdrv_n.lef} {
+    exec cp -a $root/build/xschem/og_bsdrv_n.spice $tree/build/xschem/og_bsdrv_n.spice
+    foreach view {gds/og_bsdrv_n.gds lef/magic/og_bsdrv_n.lef lef/og_bsdrv_n.lef} {
         file mkdir [file dirname $tree/build/$view]
-        exec cp -a $root/build/$view $tree/build/$view
+        set channel [open $tree/build/$view w]
+        puts $channel "stand-in view"
+        close $channel
+        file mtime $tree/build/$view [expr {[clock seconds] - 3600}]
     }
     set recipe [file join $tree cells og_bsdrv_n layout.tcl]
     set channel [open $recipe]
