@@ -113,10 +113,16 @@ views: $(LEFS) build/tech/template.tcl $(LIBS) $(VERILOG)
 	cp $(VERILOG) verilog/
 	cp build/tech/template.tcl tech/template.tcl
 
-# After a whole signoff run
+# After a whole signoff run, and with og_bsdrv_n drawn
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 reports:
-	tclsh tools/area_report.tcl build/signoff/ogbus/report.json \
-		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef reports/area.md
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tools/area_report.tcl build/signoff/ogbus/report.json \
+		$(KIT_LEF) reports/area.md build/gds/og_bsdrv_n.gds
+
+# The driver's part of reports/area.md alone, from its GDS
+.PHONY: bsdrv-area
+bsdrv-area:
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tools/area_report.tcl -driver build/gds/og_bsdrv_n.gds $(KIT_LEF) reports/area.md
 
 kit-compare: build/lib/ogbus_typ_1p20V_25C.lib build/lib/reference_typ_1p20V_25C.lib
 	tclsh tools/kit_compare.tcl $^ \

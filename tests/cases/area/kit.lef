@@ -15,4 +15,8 @@ MACRO sg13g2_mux2_1
   CLASS CORE ;
   SIZE 4.8 BY 3.78 ;
 END sg13g2_mux2_1
+MACRO sg13g2_buf_16
+  CLASS CORE ;
+  SIZE 12 BY 3.78 ;
+END sg13g2_buf_16
 END LIBRARY
