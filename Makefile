@@ -154,6 +154,12 @@ bsdrv-vbe: build/xschem/og_bsdrv_n.spice
 bsdrv-picture: build/xschem/og_bsdrv_n.spice
 	gen/picture.sh og_bsdrv_n doc/og_bsdrv_n_schematic.svg
 
+# Reads the drawn block, which gen/block.tcl writes
+.PHONY: bsdrv-layout-picture
+bsdrv-layout-picture:
+	$(PYTHON_EXE) gen/layout_picture.py build/gds/og_bsdrv_n.gds \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/og_bsdrv_n_layout.png --cell og_bsdrv_n
+
 # The tests read the extracted netlists, the Liberty and Verilog views and the routed block.
 test: all
 	tests/run.sh

@@ -301,3 +301,15 @@ Magic has no layer for the thick-oxide marker (ThickGateOx, 44/0). It writes the
 Magic's own rules flag the read-only npn13G2 (CntB.b, CntB.h1, LU.d) and the TopMetal1 lead where it leaves the capacitor (MIM.e). The kit's KLayout deck passes both, and signoff judges the layout with that deck.
 
 The test cell `tests/cases/bsdrv_devices` holds one device of each kind at the driver's sizes (HV NMOS 4/0.6, HV PMOS 4/0.5 in a well of its own net, a 25 x 25 um cap_cmim and an npn13G2 with Nx = 10), each terminal wired to a port (the plates come down to Metal2 beside the capacitor). `tests/cases/bsdrv_devices/check.sh` draws it and runs `signoff run build/bsdrv_devices/bsdrv_devices.toml --only drc,lvs` on a configuration of this cell alone. Both checks pass, with the four devices and 13 ports matched, and lvs fails when the schematic swaps the capacitor's plates. `tests/bsdrv_devices.test` runs that check and the refusals.
+
+### Picture
+
+![og_bsdrv_n layout](og_bsdrv_n_layout.png)
+
+The picture is drawn by KLayout in batch mode from `build/gds/og_bsdrv_n.gds` with the kit's layer properties (`sg13g2.lyp`), at every level of the hierarchy and without text. It was made with these commands, with the recipe as of commit d84f776:
+
+    gen/netlist.sh og_bsdrv_n
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/block.tcl og_bsdrv_n
+    make bsdrv-layout-picture
+
+The make target runs `gen/layout_picture.py`, which writes a PNG 900 pixels wide (about 120 kB). The MIM is at the upper left, the two npn13G2 at the upper right with the HV group below them, and the LV rows lie between the VSS rail at the bottom and the VDD rail. Measured from the same GDS, the MIM cell takes 17.7 % of the block's 3888 um2 and the two npn13G2 cells 8.5 % (the area report, section "og_bsdrv_n").
