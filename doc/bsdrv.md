@@ -312,4 +312,4 @@ The picture is drawn by KLayout in batch mode from `build/gds/og_bsdrv_n.gds` wi
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/block.tcl og_bsdrv_n
     make bsdrv-layout-picture
 
-The make target runs `gen/layout_picture.py`, which writes a PNG 900 pixels wide (about 120 kB). The MIM is at the upper left, the two npn13G2 at the upper right with the HV group below them, and the LV rows lie between the VSS rail at the bottom and the VDD rail. Measured from the same GDS, the MIM cell takes 17.7 % of the block's 3888 um2 and the two npn13G2 cells 8.5 % (the area report, section "og_bsdrv_n").
+The make target runs `gen/layout_picture.py`, which writes a PNG 900 pixels wide (about 120 kB). The MIM is at the upper left, the two npn13G2 at the upper right with the HV group below them, and the LV rows lie between the VSS rail at the bottom and the VDD rail. Measured from the same GDS, the MIM cell takes 17.7 % of the block's 3888 um2 and the two npn13G2 cells 8.5 % (section "og_bsdrv_n" of "Cell area beside the kit").
