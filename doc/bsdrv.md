@@ -394,6 +394,17 @@ The whole run took 128 s (662 CPU-s) under `taskset -c 2-7`, with the spec bench
 
 ### Left to do
 
-- The bootstrap-contact fault. Its patch can remove the line `via na $plate_x 37.0 6 5` of the recipe, which `tests/block.test` already shows LVS to catch, and it needs its two `[[fault]]` entries for the swing and boost rows.
 - The Liberty and Verilog of the driver, after which `built` can be turned on in `cells/library.tcl`.
-- The area row against sg13g2_buf_16. The MIM takes 686 um2 of the 3888 um2. A tap ring on every LV finger costs most of the LV rows' area, and the space east of XCBOOT above the HV group is partly empty.
+- Area. The block is 3888 um2, 86 times sg13g2_buf_16 (section "og_bsdrv_n" of `reports/area.md`). The MIM takes 686 um2. A tap ring on every LV finger costs most of the LV rows' area, and the space east of XCBOOT above the HV group is partly empty.
+
+### Picture
+
+![og_bsdrv_n layout](og_bsdrv_n_layout.png)
+
+The picture is drawn by KLayout in batch mode from `build/gds/og_bsdrv_n.gds` with the kit's layer properties (`sg13g2.lyp`), at every level of the hierarchy and without text. It was made with these commands, with the recipe as of commit d84f776:
+
+    gen/netlist.sh og_bsdrv_n
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/block.tcl og_bsdrv_n
+    make bsdrv-layout-picture
+
+The make target runs `gen/layout_picture.py`, which writes a PNG 900 pixels wide (about 120 kB). The MIM is at the upper left, the two npn13G2 at the upper right with the HV group below them, and the LV rows lie between the VSS rail at the bottom and the VDD rail. Measured from the same GDS, the MIM cell takes 17.7 % of the block's 3888 um2 and the two npn13G2 cells 8.5 % (section "og_bsdrv_n" of "Cell area beside the kit").
