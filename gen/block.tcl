@@ -385,6 +385,32 @@ if {[catch {
         if {[lindex $pin 0] ni $ports} {error "$cell: the recipe gives a pin [lindex $pin 0], which is not a port"}
     }
 
+    # NET LABELS
+    # Every inner net is labelled on a wire of its own in the top cell, because the spec
+    # benches probe and preset inner nets by name, and under a layout fault signoff keeps
+    # only the names labelled there.
+    set inner {}
+    foreach device [dict values [dict get $block::circuit devices]] {
+        foreach net [dict values [devices::nets $device]] {
+            if {$net ni $ports && $net ni $inner} {lappend inner $net}
+        }
+    }
+    foreach net [lsort $inner] {
+        set found {}
+        foreach shape $block::shapes {
+            if {[lindex $shape 1] eq $net && [string match metal* [lindex $shape 0]]} {
+                set found $shape
+                break
+            }
+        }
+        if {$found eq ""} {error "$cell: the recipe draws no wire on $net to label"}
+        lassign $found layer - x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $net FreeSans 16 0 0 0 c $layer
+    }
+
     lassign $block::size width height
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass BLOCK
