@@ -228,7 +228,7 @@ The plan's review has a second round on the driver stage, by one reviewer who re
      - high
      - A large ``rshunt`` in ``[spice]`` with its reason, the swing rows at 200 MHz, the bsdrv_n_boost row on the base itself, and two fault entries, one for each row. A swing entry that passes stays as a listed miss.
      - The floating-plate copy of the schematic, ``tests/cases/og_bsdrv_n_floating_plate/og_bsdrv_n.sch``, run by ``tools/bsdrv_floating.sh`` through the swing and boost bench (``doc/bsdrv.md``, section on the open bootstrap contact). The boost row catches it at all six of its points (boost -0.27 to -0.32 V), the swing row only at the slow corner and 1 pF (92.2 %), and the other eight swing points stay at 99.3 to 99.99 %. ``rshunt=1e13`` moves no figure of the three driver benches.
-     - passing. On the layout, ``tests/faults/bsdrv_n_bootstrap_contact.patch`` removes the via from the plate's lead to na. Its boost entry is caught at all six points (-0.31 to -0.25 V) and its swing entry at the slow corner and 1 pF (89.9 %), in ``signoff run`` at the commit that adds the net labels (``doc/bsdrv.md``, section on the fault)
+     - passing. On the layout, ``tests/faults/bsdrv_n_bootstrap_contact.patch`` removes the via from the plate's lead to na. Its boost entry is caught at all six points (-0.31 to -0.25 V) and its swing entry at the slow corner and 1 pF (89.9 %), in ``signoff run`` at 36a96b8 (``doc/bsdrv.md``, section on the fault)
      - A check of energy over whole periods of a toggle sees only the sum of the rise and fall tables. At the typical corner, 0.0966 ns and 51.4 fF, og_einvn_2's A has 7.41 fJ rising and -0.85 fJ falling, and the two exchanged give the same sum.
      - medium
      - The second method integrates the supply charge over each half period of a periodic run and compares each edge with its own table, with an absolute tolerance for entries near zero. The drivers will do the same over each clock phase.

@@ -396,7 +396,7 @@ The whole run took 128 s (662 CPU-s) under `taskset -c 2-7`, with the spec bench
 
 `tests/faults/bsdrv_n_bootstrap_contact.patch` removes the via that joins the TopMetal1 lead of XCBOOT's top plate to na, so the plate floats. It has two `[[fault]]` entries in `signoff/ogbus.toml`, one on bsdrv_n_swing and one on bsdrv_n_boost, and `rshunt` in `[spice]` lets the patched runs complete. A fault run can probe and preset only the nets labelled in the top cell, so `gen/block.tcl` labels every inner net on a wire of its own. Without those labels the benches' `.ic` lines failed and both entries counted as errors.
 
-`signoff run signoff/ogbus.toml` at the commit that added the labels caught both entries. The boost entry fails at all six points of its row, with boost_v from -0.31 to -0.25 V. The swing entry fails at the slow corner and 1 pF only, at 89.9 %, and the other eight points stay at up to 99.98 %, as on the schematic copy.
+`signoff run signoff/ogbus.toml` at commit 36a96b8 caught both entries. The boost entry fails at all six points of its row, with boost_v from -0.31 to -0.25 V. The swing entry fails at the slow corner and 1 pF only, at 89.9 %, and the other eight points stay at up to 99.98 %, as on the schematic copy.
 
 ### Left to do
 
