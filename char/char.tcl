@@ -18,6 +18,16 @@ namespace eval char {
     variable extracted [file join $::char_root build extracted]
 }
 
+# ngspice start-up in FOLDER: the kit's compact models, one thread a run
+proc char::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    foreach model [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
+        puts $channel "osdi '$model'"
+    }
+    close $channel
+}
+
 # CORNERS AND GRID
 
 proc char::text_of {file what} {

@@ -9,13 +9,7 @@ set root $char::root
 set base [file join $root build char]
 file mkdir $base
 
-# ngspice start-up: the kit's compact models, one thread a run
-set channel [open [file join $base .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck"
-foreach model [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
-    puts $channel "osdi '$model'"
-}
-close $channel
+char::spiceinit $base
 
 set targets {}
 set reference_targets {}

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval devices {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -9,10 +11,6 @@ namespace eval devices {
         npn13G2 {C B E S}
     }
 
-    # The 3.3 V rating of the thick-oxide devices holds only from these lengths up
-    # (process specification, sections 2.4 and 2.5).
-    variable least_length {sg13_hv_nmos 0.6 sg13_hv_pmos 0.5}
-
     variable least_finger 0.15     ;# kit generator's wmin
     variable plate_range {2.0 30.0} ;# cap_cmim side, kit generator's lmin and lmax
     variable emitter_range {1 10}  ;# npn13G2 Nx that the model takes
@@ -23,17 +21,6 @@ namespace eval devices {
     variable least_m2_area 0.144   ;# M2.d, um2
 
     variable drawn [dict create]
-}
-
-# SPICE value with an engineering suffix, in microns
-proc devices::microns {text} {
-    set text [string tolower [string trim $text]]
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        error "cannot read the value '$text'"
-    }
-    set scale [dict create {} 1e6 m 1e3 u 1.0 n 1e-3 p 1e-6]
-    if {![dict exists $scale $suffix]} {error "cannot read the value '$text'"}
-    return [expr {$number * [dict get $scale $suffix]}]
 }
 
 proc devices::nm {microns} {
@@ -133,7 +120,7 @@ proc devices::parameter {name device key} {
 
 proc devices::size {name device key} {
     set value [parameter $name $device $key]
-    if {[catch {microns $value} microns]} {error "$name: $key: $microns"}
+    if {[catch {netlist::microns $value} microns]} {error "$name: $key: $microns"}
     return $microns
 }
 
@@ -251,7 +238,6 @@ proc devices::gate_pads {name shapes {bottom 1}} {
 
 # Options: guard 1 draws the kit's tap ring (a well tie for a PMOS, a substrate tie for an NMOS).
 proc devices::hv_mos {name device {options {}}} {
-    variable least_length
     variable least_finger
     variable marker_margin
     variable drawn
@@ -259,7 +245,7 @@ proc devices::hv_mos {name device {options {}}} {
     set model [dict get $device model]
     set length [size $name $device l]
     set width [size $name $device w]
-    set least [dict get $least_length $model]
+    set least [dict get $::netlist::least_length $model]
     if {$length < $least - 1e-9} {
         error "$name: $model with l=[format %.4g $length] um is refused, because its 3.3 V rating needs l of at least $least um"
     }

@@ -508,8 +508,8 @@ test handcheck-mim-schematic "the schematic's MIM is read from its own w and l" 
 } -result 1
 
 test handcheck-mim-missing-file "a missing netlist fails" -body {
-    handcheck_test::mim /tmp/nosuch/og_bsdrv_n.spice
-} -returnCodes error -result {no file at /tmp/nosuch/og_bsdrv_n.spice}
+    handcheck_test::mim [file join $handcheck_test::cases nosuch og_bsdrv_n.spice]
+} -returnCodes error -result "no file at [file join $handcheck_test::cases nosuch og_bsdrv_n.spice]"
 
 # NEIGHBOURS
 test handcheck-neighbours "every net next to na, nb and g is held by the deck" -body {

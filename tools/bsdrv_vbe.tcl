@@ -55,12 +55,7 @@ proc bsdrv_vbe::run {corner} {
     set folder [file join $root build bsdrv vbe [dict get $corner name]]
     file mkdir $folder
 
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
-        puts $channel "osdi '$model'"
-    }
-    close $channel
+    char::spiceinit $folder
 
     # The deck's own title line gives way to the header's.
     set body [lrange [split [char::text_of $deck "deck"] \n] 1 end]
