@@ -158,13 +158,9 @@ proc liberty::collect {cell corner} {
             dict for {key values} $results {
                 if {[string match leakage_* $key]} {
                     dict set data leakage [string range $key 8 end] [expr {[lindex $values 0 0] * 1e12}]
-                } elseif {[string match capacitance_* $key]} {
-                    set pin [capacitance_pin $key [char::input_pins $cell]]
-                    lassign [lindex $values 0] up down
-                    dict lappend data rise_capacitance $pin [expr {$up * 1e12}]
-                    dict lappend data fall_capacitance $pin [expr {$down * 1e12}]
                 }
             }
+            dict set data input_capacitance [input_capacitance $cell $results]
         } elseif {$run_name eq "offcap"} {
             set results [measure::read [file join $folder deck.out]]
             set values {}
@@ -268,8 +264,7 @@ proc liberty::cell_text {cell corner data} {
 
     set clocks [arcs::clocks [ogbus::field $cell precharge]]
     foreach pin [char::input_pins $cell] {
-        set rise [mean [dict get $data rise_capacitance $pin]]
-        set fall [mean [dict get $data fall_capacitance $pin]]
+        lassign [dict get $data input_capacitance $pin] rise fall
         lappend lines "    pin ($pin) \{" "      direction : \"input\";" \
             "      capacitance : [number [expr {($rise + $fall) / 2}]];" \
             "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];" \
@@ -365,6 +360,24 @@ proc liberty::cell_text {cell corner data} {
     }
     lappend lines "    \}" "  \}"
     return [join $lines \n]
+}
+
+# Rise and fall capacitance of each input in pF, from the static deck's results
+proc liberty::input_capacitance {cell results} {
+    set pins [char::input_pins $cell]
+    set data [dict create]
+    dict for {key values} $results {
+        if {![string match capacitance_* $key]} continue
+        set pin [capacitance_pin $key $pins]
+        lassign [lindex $values 0] up down
+        dict lappend data rise_capacitance $pin [expr {$up * 1e12}]
+        dict lappend data fall_capacitance $pin [expr {$down * 1e12}]
+    }
+    set result [dict create]
+    foreach pin $pins {
+        dict set result $pin [list [mean [dict get $data rise_capacitance $pin]] [mean [dict get $data fall_capacitance $pin]]]
+    }
+    return $result
 }
 
 # The input of a key capacitance_PIN_STATE, where STATE gives every other input
