@@ -362,20 +362,34 @@ proc liberty::cell_text {cell corner data} {
     return [join $lines \n]
 }
 
-# Rise and fall capacitance of each input in pF, from the static deck's results
+# Rise and fall capacitance of each input in pF: the mean over the side states in which
+# it moves the output. The static deck runs every state of the other inputs, and the
+# rest are left out.
 proc liberty::input_capacitance {cell results} {
     set pins [char::input_pins $cell]
-    set data [dict create]
     dict for {key values} $results {
-        if {![string match capacitance_* $key]} continue
-        set pin [capacitance_pin $key $pins]
-        lassign [lindex $values 0] up down
-        dict lappend data rise_capacitance $pin [expr {$up * 1e12}]
-        dict lappend data fall_capacitance $pin [expr {$down * 1e12}]
+        if {[string match capacitance_* $key]} {capacitance_pin $key $pins}
     }
+    set arcs [char::cell_arcs $cell]
     set result [dict create]
     foreach pin $pins {
-        dict set result $pin [list [mean [dict get $data rise_capacitance $pin]] [mean [dict get $data fall_capacitance $pin]]]
+        set rises {}
+        set falls {}
+        foreach arc $arcs {
+            if {[dict get $arc related] ne $pin} continue
+            set side [arcs::label [dict get $arc side]]
+            set key capacitance_${pin}_$side
+            if {![dict exists $results $key]} {error "$cell: no capacitance of $pin in its side state $side"}
+            set rows [dict get $results $key]
+            if {[llength $rows] != 1} {error "$cell: $key holds [llength $rows] rows, not one"}
+            set values [lindex $rows 0]
+            if {[llength $values] != 2} {error "$cell: $key holds [llength $values] values, not a rise and a fall"}
+            lassign $values up down
+            lappend rises [expr {$up * 1e12}]
+            lappend falls [expr {$down * 1e12}]
+        }
+        if {![llength $rises]} {error "$cell: $pin has no side state"}
+        dict set result $pin [list [mean $rises] [mean $falls]]
     }
     return $result
 }

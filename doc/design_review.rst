@@ -246,3 +246,23 @@ The plan's review has a second round on the driver stage, by one reviewer who re
      - The layout issue's acceptance names layout items only, and a make target runs ``signoff sim ... --schematic`` for the schematic figures.
      - ``make bsdrv-schematic`` runs every bench of ``signoff/ogbus.toml`` whose name starts with bsdrv_n on the schematic, one after another, and fails if any run fails. The spec-rows table of ``doc/bsdrv.md`` comes from it.
      - passing. With the layout in ``signoff/ogbus.toml``, report.json holds only the layout items of the driver's rows, and ``make bsdrv-schematic`` still prints the schematic figures
+
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The Liberty kept each input's last static state, not its side states (og_einvn_2 A 3.19 against 5.99 fF).
+     - high
+     - The reader averages the side states of ``arcs::find``.
+     - ``tests/input_cap.test``
+     - passing

@@ -16,7 +16,7 @@ The arcs come from the function and three-state condition in `cells/library.tcl`
 | Turn-off | input 50 % until the current into a source holding the output at VDD/2 has fallen to a tenth of its enabled value; it does not depend on the load, and stands as its own transition |
 | Energy | charge from VDD over the event's window (see below), less the static current of the final state over the same time, times VDD, less C VDD^2 of the load when the output rises; the mean over side states |
 | Turn-off energy | the same for the disabling edge of a three-state enable, with the output held at its driven rail (see below) |
-| Input capacitance | charge over swing of an edge of 50 ps (20 % to 80 %) in every side state, with the lightest load, averaged |
+| Input capacitance | charge over swing of an edge of 50 ps (20 % to 80 %) in every side state, with the lightest load, averaged over the side states |
 | Off capacitance | charge over swing of a source sweeping the disabled output over the rails, the larger of the states that disable it |
 | Leakage | supply power at the DC operating point of every input state |
 | max_capacitance | the largest load of the grid |
@@ -100,6 +100,7 @@ Two changes moved the cost of the present library:
 ## Cross-checks
 
 - `tests/offcap.test` measures the off capacitance of og_einvn_2 and og_ebufn_4 again as a small-signal AC admittance at VDD/2 and requires the Liberty value within a ratio of 1.3. A planted patch that doubles the characterised value must fail it. At the typical corner the ratio is 0.86 for og_einvn_2 and 1.00 for og_ebufn_4, whose output devices are gated by NAND and NOR and so do not depend on A.
+- `tests/input_cap.test` measures the input capacitance of og_einvn_2 A and og_mux2_2 D0 at the typical corner again, in a deck of its own over the side states worked out from each function, and requires each of the three Liberty values within 5 %.
 - `tests/handcalc.test` compares one delay of og_einvn_2 with the ramp-input delay of Advanced Information Device Engineering, Lecture 7 (section on transient response).
 - `tests/energy.test` runs og_einvn_2's A at the typical corner as a periodic toggle (10 ns at each level, 2 periods of warm-up, then 6 periods read) at 0.0966 ns and 51.4 fF, entry [1][1] of the grid. It integrates the supply charge over each half period, takes off the held state's static current and, where Z rises, C VDD^2. Each of `rise_power` and `fall_power` must lie within 10 % or 0.5 fJ, whichever is wider, of its own half. A whole-period figure would not do, because it sees only the sum, and there the two tables differ by 8 fJ. Planted patches that halve the rise energy and that exchange rise and fall must fail it.
 - `tests/settle.test` runs the timing deck on a stand-in cell whose output and supply current follow known time constants, just inside and just past the rail share, the current factor on both sides and the count of extensions, and checks that a window which never settles fails.
