@@ -38,17 +38,24 @@ proc char::text_of {file what} {
     return $text
 }
 
-# Corners of the locked specification: name, process, vdd, temp, hbt
+# Corners of the locked specification: name, process, vdd, temp, hbt, cap
 proc char::corners {} {
     variable root
     set file [file join $root signoff ogbus.limits.toml]
-    set text [text_of $file "specification"]
+    return [parse_corners [text_of $file "specification"] $file]
+}
+
+proc char::parse_corners {text file} {
     set corners {}
     foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
         set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        set corner [dict create hbt typ]
+        set corner [dict create hbt typ cap typ]
         foreach line [split $block \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {dict set corner $key $value}
+            if {[regexp {^\s*(#.*)?$} $line]} continue
+            if {![regexp {^\s*(\w+)\s*=\s*(?:"([^"]*)"|([^\s"#]+))\s*(?:#.*)?$} $line -> key quoted bare]} {
+                error "$file: cannot read the corner line '[string trim $line]'"
+            }
+            dict set corner $key [expr {$quoted ne "" ? $quoted : $bare}]
         }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {error "a corner in $file has no $key"}

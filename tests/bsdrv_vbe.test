@@ -40,10 +40,10 @@ test vbe-row {the row gives the current per emitter and VDD - VBE} -body {
     bsdrv_vbe::row {name typ_1p20V_25C vdd 1.2} [bsdrv_vbe_test::parse good]
 } -result {| typ_1p20V_25C | 1.20 | 11.1 | 1.11 | 1.012 | 0.761 | 0.188 |}
 
-test vbe-header {the model sections of a corner follow its process and HBT corner} -body {
-    lmap line [bsdrv_vbe::header {name slow_1p08V_125C process ss vdd 1.08 temp 125 hbt wcs}] {
+test vbe-header {the model sections of a corner follow its process, HBT and MIM corners} -body {
+    lmap line [bsdrv_vbe::header {name slow_1p08V_125C process ss vdd 1.08 temp 125 hbt wcs cap bcs}] {
         lindex [split $line] end
     }
-} -result {slow_1p08V_125C mos_ss mos_ss res_typ cap_typ hbt_wcs dio_ss 125 vdd=1.08}
+} -result {slow_1p08V_125C mos_ss mos_ss res_typ cap_bcs hbt_wcs dio_ss 125 vdd=1.08}
 
 cleanupTests

@@ -84,6 +84,33 @@ test energy-standing {standing current over the window is taken off} -body {
     format %.4f [liberty::energy -1e-12 1e-4 1e-9 1.2 0.5 0]
 } -result 1.0800
 
+# CORNERS
+
+test corners-comment {a value with a comment after it is read, and hbt and cap default to typ} -body {
+    char::parse_corners [join {
+        {[[corner]]} {name = "slow"} {process = "ss"} {vdd = 1.08} {temp = 125}
+        {cap = "bcs"                 # MIM at its least}
+        {} {[[spec]]} {name = "row"}
+        {[[corner]]} {name = "typ"} {process = "tt"} {vdd = 1.2} {temp = 25}
+    } \n] limits.toml
+} -result {{hbt typ cap bcs name slow process ss vdd 1.08 temp 125} {hbt typ cap typ name typ process tt vdd 1.2 temp 25}}
+
+test corners-garbled {a corner line that cannot be read fails} -body {
+    char::parse_corners [join {{[[corner]]} {name = "typ"} {process = "tt"} {vdd 1.2} {temp = 25}} \n] limits.toml
+} -returnCodes error -result {limits.toml: cannot read the corner line 'vdd 1.2'}
+
+test corners-missing-key {a corner without its supply fails} -body {
+    char::parse_corners [join {{[[corner]]} {name = "typ"} {process = "tt"} {temp = 25}} \n] limits.toml
+} -returnCodes error -result {a corner in limits.toml has no vdd}
+
+test corners-none {a specification without corners fails} -body {
+    char::parse_corners [join {{[[spec]]} {name = "row"}} \n] limits.toml
+} -returnCodes error -result {limits.toml names no corner}
+
+test corners-locked {the locked corners carry their MIM corners} -body {
+    lmap corner [char::corners] {list [dict get $corner name] [dict get $corner cap]}
+} -result {{typ_1p20V_25C typ} {slow_1p08V_125C bcs} {fast_1p32V_m40C wcs}}
+
 # ARCS
 
 test arcs-einvn {og_einvn_2: A inverts, TE_B enables or disables in each state of A} -body {

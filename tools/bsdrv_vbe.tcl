@@ -40,7 +40,7 @@ proc bsdrv_vbe::header {corner} {
         ".lib $models/cornerMOSlv.lib mos_$process" \
         ".lib $models/cornerMOShv.lib mos_$process" \
         ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
         ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
         ".lib $models/cornerDIO.lib dio_$process" \
         ".temp [dict get $corner temp]" \
