@@ -388,6 +388,8 @@ The same run at commit d1f38f6 met every row at all three corners, with these wo
 | bsdrv_n_ic_per_emitter | at most 3.5 mA | 2.1805 mA | fast_1p32V_m40C, 1 pF | 2.4169 mA |
 | bsdrv_n_fmax (stretch) | at least 500 MHz | 300 MHz, missed (600 typical, 900 fast) | slow_1p08V_125C, 1 pF | 300 MHz, missed |
 
+The specification has since given the MIM its own corners, 0.9 times its typical value at the slow corner and 1.1 times at the fast one. `signoff run signoff/ogbus.toml` at commit 3ea6d63, with these corners, still met every row. The worst boost fell to 0.698 V (slow_1p08V_125C, 0.2 pF), the HV stress rose to 2.4517 V and the current to 2.2045 mA per emitter, and no other worst figure moved by more than 0.02 % or 1 mV.
+
 The stress rows are taken at 1.32 V at every corner, as on the schematic. The schematic column repeats the worst figures of the section "Spec rows on the schematic". The least boost is 15 mV (2 %) lower than on the schematic and still 0.2 V over its limit. The stress figures are lower on the layout than on the schematic. We have not traced which device or net makes the difference.
 
 The whole run took 128 s (662 CPU-s) under `taskset -c 2-7`, with the spec benches, and the schematic items no longer appear in its report. `make bsdrv-schematic` still runs the benches on the schematic.
@@ -401,7 +403,7 @@ The whole run took 128 s (662 CPU-s) under `taskset -c 2-7`, with the spec bench
 ### Left to do
 
 - The Liberty and Verilog of the driver, after which `built` can be turned on in `cells/library.tcl`.
-- Area. The block is 3888 um2, 86 times sg13g2_buf_16 (section "og_bsdrv_n" of `reports/area.md`). The MIM takes 686 um2. A tap ring on every LV finger costs most of the LV rows' area, and the space east of XCBOOT above the HV group is partly empty.
+- Area. The block is 3888 um2 against the 900 um2 of the bsdrv_n_area row, 86 times sg13g2_buf_16 (section "og_bsdrv_n" of `reports/area.md`). The MIM takes 686 um2. A tap ring on every LV finger costs most of the LV rows' area, and the space east of XCBOOT above the HV group is partly empty.
 
 ### Picture
 
