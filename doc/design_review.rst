@@ -266,3 +266,9 @@ Found after landing
      - The reader averages the side states of ``arcs::find``.
      - ``tests/input_cap.test``
      - passing
+   * - C2
+     - From rest at 600 MHz (typical, 1 pF), the first precharge after A = 1 reached 73 % of VDD (reported with the finding, not rerun).
+     - low
+     - The notes limit fmax to a running clock.
+     - no bench
+     - documented

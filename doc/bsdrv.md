@@ -227,6 +227,8 @@ The bsdrv_n_fmax bench (`benches/bsdrv_n/fmax.sp`) runs the three cycles of the 
 | slow_1p08V_125C | 300 | 94.35 | 82.16 at 400 MHz | e2 |
 | fast_1p32V_m40C | 800 | 90.36 | 86.10 at 900 MHz | e2 |
 
+These rates hold for a clock that has been running. After the clock starts from rest at such a rate, the precharge that follows an evaluate with A = 1 stays under 90 % of VDD for its first few cycles.
+
 At every corner the first phase to miss is e2, the evaluate phase with A = 1, where Y has not fallen far enough when the clock falls again (0.19 V at the slow corner and 400 MHz). In the phases where Y is high (p2, p3 and e3) the swing stays above 99 % up to the rate given at each corner. The swings are the rate lines of each run's post.log.
 
 ## Bootstrap contact open
@@ -387,6 +389,8 @@ The same run at commit d1f38f6 met every row at all three corners, with these wo
 | bsdrv_n_vce | at most 1.4 V | 1.3527 V | typ_1p20V_25C, 0.2 pF | 1.3598 V |
 | bsdrv_n_ic_per_emitter | at most 3.5 mA | 2.1805 mA | fast_1p32V_m40C, 1 pF | 2.4169 mA |
 | bsdrv_n_fmax (stretch) | at least 500 MHz | 300 MHz, missed (600 typical, 900 fast) | slow_1p08V_125C, 1 pF | 300 MHz, missed |
+
+As on the schematic, these fmax rates hold only for a clock that has been running, not for the first cycles after a start from rest.
 
 The specification has since given the MIM its own corners, 0.9 times its typical value at the slow corner and 1.1 times at the fast one. `signoff run signoff/ogbus.toml` at commit 3ea6d63, with these corners, still met every row. The worst boost fell to 0.698 V (slow_1p08V_125C, 0.2 pF), the HV stress rose to 2.4517 V and the current to 2.2045 mA per emitter, and no other worst figure moved by more than 0.02 % or 1 mV.
 

@@ -98,6 +98,6 @@ These rules hold for every dynamic cell, in addition to the plan's precharge set
 
 ## Bootstrapped drivers (og_bsdrv_n, og_bsdrv_p)
 
-- The swing figure of the swing and stopped-clock rows, and of the maximum clock rate search, is the least over every phase from the second full clock cycle on and both values of A of V(Y)/VDD where Y should be high and 1 - V(Y)/VDD where Y should be low, each read with `find ... at=` at the end of the phase.
+- The swing figure of the swing and stopped-clock rows, and of the maximum clock rate search, is the least over every phase from the second full clock cycle on and both values of A of V(Y)/VDD where Y should be high and 1 - V(Y)/VDD where Y should be low, each read with `find ... at=` at the end of the phase. The maximum clock rate search starts from a stored running state, not from a clock at rest.
 - The load grid starts at 0.2 pF, and the Liberty gives `min_capacitance` 0.2 pF on Y. OpenSTA does not report a load under it on a net that the clock reaches, so the block's timing script reads each driver's net capacitance and fails it outside the Liberty limits.
 - The Verilog delays of the drivers come from the middle of their own grid, not from sg13g2_buf_16's.
