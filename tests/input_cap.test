@@ -19,13 +19,6 @@ source [file join $input_cap_test::root char char.tcl]
 source [file join $input_cap_test::root char liberty.tcl]
 source [file join $input_cap_test::root gen verilog.tcl]
 
-proc input_cap_test::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc input_cap_test::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -43,19 +36,10 @@ proc input_cap_test::label {state} {
 # SEPARATE MEASUREMENT
 
 proc input_cap_test::subckt {netlist cell} {
-    if {![file readable $netlist]} {error "no netlist at $netlist"}
-    foreach line [split [read_text $netlist] \n] {
+    foreach line [split [char::text_of $netlist netlist] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {return $ports}
     }
     error "$netlist holds no subcircuit $cell"
-}
-
-proc input_cap_test::spiceinit {} {
-    set lines [list "set num_threads=1"]
-    foreach model [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
-        lappend lines "osdi '$model'"
-    }
-    return [join $lines \n]\n
 }
 
 # The pin rises at 1 ns and falls at 6 ns on a straight ramp, and each event's charge is
@@ -138,7 +122,7 @@ proc input_cap_test::measure {netlist cell pin corner} {
     set load [expr {[lindex [char::grid $cell [dict get $corner name]] 1 0] * 1e-12}]
     set folder [exec mktemp -d]
     try {
-        write_text $folder/.spiceinit [spiceinit]
+        char::spiceinit $folder
         write_text $folder/deck.sp [deck $netlist $cell $pin $output $load $corner $states]
         if {[catch {exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder 2>@1} text]} {
             set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$|^child process exited}]
@@ -242,7 +226,7 @@ test input-cap-mean-empty "no side state to average fails" -body {
 # NGSPICE OUTPUT
 proc input_cap_test::parse_edited {map} {
     variable cases
-    return [parse [string map $map [read_text [file join $cases ngspice.out]]] {{D1 0 S 0} {D1 1 S 0}}]
+    return [parse [string map $map [char::text_of [file join $cases ngspice.out] "ngspice output"]] {{D1 0 S 0} {D1 1 S 0}}]
 }
 
 test input-cap-parse "the output is read in pF for both side states" -body {
@@ -289,7 +273,7 @@ test input-cap-netlist-missing "a missing netlist fails" -body {
 test input-cap-netlist-port "a netlist whose og_mux2_2 lacks D0 fails" -body {
     set netlist $input_cap_test::scratch/no_d0.spice
     input_cap_test::write_text $netlist [string map {".subckt og_mux2_2 D0 D1" ".subckt og_mux2_2 DX D1"} \
-        [input_cap_test::read_text [file join $input_cap_test::root build extracted og_mux2_2.spice]]]
+        [char::text_of [file join $input_cap_test::root build extracted og_mux2_2.spice] netlist]]
     input_cap_test::measure $netlist og_mux2_2 D0 [char::corner $input_cap_test::corner_name]
 } -returnCodes error -match glob -result {*: og_mux2_2 has no port D0}
 
@@ -303,7 +287,7 @@ proc input_cap_test::liberty_edited {map} {
     variable cases
     variable scratch
     set path [exec mktemp -p $scratch --suffix .lib]
-    write_text $path [string map $map [read_text [file join $cases typ.lib]]]
+    write_text $path [string map $map [char::text_of [file join $cases typ.lib] Liberty]]
     return [liberty_values $path og_mux2_2 D0]
 }
 
