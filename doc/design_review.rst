@@ -272,3 +272,9 @@ Found after landing
      - The notes limit fmax to a running clock.
      - no bench
      - documented
+   * - C3
+     - og_bsdrv_n was reported missing its speed, precharge and well-bias rows at every corner, while the notes called them unmeasured (not rerun here).
+     - high
+     - The notes and pending rows state the misses.
+     - no bench
+     - documented

@@ -15,7 +15,7 @@ Every cell starts as an xschem schematic drawn with the kit's device symbols. A 
 | og_dmux2_1 | X = CLK & (S ? D1 : D0), precharged with keeper | sg13g2_mux2_1 for comparison | layout and timing views pass signoff's checks |
 | og_einvn_4, og_ebufn_8 | three-state drivers | sg13g2_einvn_4, sg13g2_ebufn_8 | planned |
 | og_busholder_1 | holds the last driven level of a bus | sg13g2_sighold | planned |
-| og_bsdrv_n, og_bsdrv_p | bootstrapped BiCMOS line drivers | sg13g2_buf_16 for comparison | og_bsdrv_n's layout, LEF and spec rows pass signoff's checks, its Liberty and Verilog and og_bsdrv_p are planned |
+| og_bsdrv_n, og_bsdrv_p | bootstrapped BiCMOS line drivers | sg13g2_buf_16 for comparison | og_bsdrv_n's layout and LEF pass signoff's checks and its spec rows pass except the area, speed and well-bias rows, which it misses; its Liberty and Verilog and og_bsdrv_p are planned |
 
 `cells/library.tcl` holds the ports, functions and counterparts of all twelve cells. Areas beside the kit are in `reports/area.md`, delays, capacitances, leakage and energy beside the kit in `reports/kit_compare.md`, and everything that is not met yet is listed in `signoff/pending`.
 

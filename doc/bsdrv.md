@@ -38,7 +38,7 @@ As we read it, the published circuit works as follows:
 
 - Base discharge to Y. The text does not say where M6 discharges the base of Q1. A base pulled to VSS would put the whole of Y (up to 1.32 V) in reverse across the base-emitter junction of XQU while A = 0 holds Y high, over the 1.0 V BVEBO limit (process specification, section 3.1). XMHRN and XMHRP tie nb to Y instead, so VBE of XQU is zero through evaluate.
 - Bottom plate on a delayed clock. The paper adds the voltage of Cboot to the output, which reads as a capacitor between the output and the base. We drive the bottom plate from pa, so the base is lifted by the clock edge itself, however far Y has risen. The delay pair d1, d2 holds pa back until g has turned XMHC off and the base-discharge switches have opened.
-- HV devices on boosted nodes. na, nb and g rise to about 2.1 to 2.5 V at 1.32 V (`make bsdrv-terminals` at commit c3b96df), over the 1.65 V limit of the LV devices (process specification, section 2.1). Every device with a terminal on na, nb or g is sg13_hv (3.3 V, sections 2.4 and 2.5), at L = 0.5 um (PMOS) and 0.6 um (NMOS). Their n-wells are on na, the highest node, because a well on VDD would be forward-biased by a source or drain at na.
+- HV devices on boosted nodes. na, nb and g rise to about 2.1 to 2.5 V at 1.32 V (`make bsdrv-terminals` at commit c3b96df), over the 1.65 V limit of the LV devices (process specification, section 2.1). Every device with a terminal on na, nb or g is sg13_hv (3.3 V, sections 2.4 and 2.5), at L = 0.5 um (PMOS) and 0.6 um (NMOS). Their n-wells are on na, because a well on VDD would be forward-biased by a source or drain at na. na is not always the highest node: nb rises above na in every cycle, and VDD lies above na after a stopped clock, so diffusions in that well (XMHU's on nb, XMHC's on VDD) are then forward biased.
 - Gate g supplied from na. XMHC joins VDD to na. With its gate at VDD it would turn on once na rose a threshold above VDD and bleed the boost away. Its gate comes from the inverter XMHGP, XMHGN, whose supply is na, so g follows na through precharge.
 - Static NAND holding Y. The paper holds the low output with M9 and M10. Our NAND drives both levels through both phases, so a stopped clock (the bsdrv_n_stop_swing row, 90 % of VDD after 10 us) never leaves Y floating.
 - Pull-down base gated by !Y. n2 is driven from nd through a NOR with yb. Once Y has fallen, XMNE pulls n2 to VSS, in the role of the paper's M10 and M11, so XQD draws no base current while Y is low.
@@ -392,7 +392,7 @@ The same run at commit d1f38f6 met every row at all three corners, with these wo
 
 As on the schematic, these fmax rates hold only for a clock that has been running, not for the first cycles after a start from rest.
 
-The specification has since given the MIM its own corners, 0.9 times its typical value at the slow corner and 1.1 times at the fast one. `signoff run signoff/ogbus.toml` at commit 3ea6d63, with these corners, still met every row. The worst boost fell to 0.698 V (slow_1p08V_125C, 0.2 pF), the HV stress rose to 2.4517 V and the current to 2.2045 mA per emitter, and no other worst figure moved by more than 0.02 % or 1 mV.
+The specification has since given the MIM its own corners, 0.9 times its typical value at the slow corner and 1.1 times at the fast one. `signoff run signoff/ogbus.toml` at commit 3ea6d63, with these corners, still met every row of that table. The worst boost fell to 0.698 V (slow_1p08V_125C, 0.2 pF), the HV stress rose to 2.4517 V and the current to 2.2045 mA per emitter, and no other worst figure moved by more than 0.02 % or 1 mV.
 
 The stress rows are taken at 1.32 V at every corner, as on the schematic. The schematic column repeats the worst figures of the section "Spec rows on the schematic". The least boost is 15 mV (2 %) lower than on the schematic and still 0.2 V over its limit. The stress figures are lower on the layout than on the schematic. We have not traced which device or net makes the difference.
 
